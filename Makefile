@@ -1,0 +1,30 @@
+# klorefbuffer
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all test pytest signoff lock kick-plot plots clean
+
+all:
+	@echo "make: circuits and benches are sources, nothing to compile"
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+lock:
+	signoff lock
+
+kick-plot:
+	signoff sim signoff/klorefbuffer.toml top_kick --corner $(CORNER)
+	$(PYTHON) scripts/plot_kick.py build/signoff/klorefbuffer.sim.top_kick/spec/top_kick/$(CORNER)/top_kick.raw build/kick_$(CORNER).png
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+# Settling after a charge kick
+import argparse
+import os
+import sys
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import edges, kicks, rawfile
+
+
+def measure(time, out, phase, band=1e-3):
+    windows = kicks.dump_windows(time, phase)
+    quiet = kicks.quiet_value(time, out, windows[0][0])
+
+    # settle each kick inside its own dump
+    settles = [edges.last_exit(time, out, quiet, band, start, end) - start for start, end in windows]
+    peaks = []
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        peaks.append(float(abs(out[inside] - quiet).max()))
+    return {"settle_ns": max(settles) * 1e9, "kick_mv": max(peaks) * 1e3, "kicks": len(windows)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling time after each charge kick")
+    parser.add_argument("raw")
+    parser.add_argument("--out", default="out")
+    parser.add_argument("--phase", default="phase")
+    parser.add_argument("--band-mv", type=float, default=1.0)
+    args = parser.parse_args(argv)
+
+    path = rawfile.run_path(args.raw)
+    print(f"settle: reading {path}", file=sys.stderr)
+    plot = rawfile.read(path)
+    figures = measure(rawfile.vector(plot, "time"), rawfile.vector(plot, args.out),
+                      rawfile.vector(plot, args.phase), args.band_mv * 1e-3)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (rawfile.RawFileError, ValueError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)

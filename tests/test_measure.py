@@ -1,0 +1,218 @@
+# Measurement scripts against known answers
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from measure import hold_error, rawfile, settle, slew, startup
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def trapezoid(rise_rate, fall_rate, low=0.75, high=1.05):
+    """Pin ramps from low to high at rise_rate from 1 us, back at fall_rate from 6 us (V/us)."""
+    time = numpy.linspace(0, 10e-6, 20001)
+    out = numpy.full_like(time, low)
+    swing = high - low
+    rise_end = 1e-6 + swing / (rise_rate * 1e6)
+    fall_end = 6e-6 + swing / (fall_rate * 1e6)
+    rising = (time >= 1e-6) & (time < rise_end)
+    out[rising] = low + (time[rising] - 1e-6) * rise_rate * 1e6
+    out[(time >= rise_end) & (time < 6e-6)] = high
+    falling = (time >= 6e-6) & (time < fall_end)
+    out[falling] = high - (time[falling] - 6e-6) * fall_rate * 1e6
+    stimulus = numpy.where((time >= 1e-6) & (time < 6e-6), high, low)
+    return time, stimulus, out
+
+
+def kicked_pin(taus, quiet=0.9, depth=0.056, period=1e-6, first=2e-6):
+    """Pin that drops by depth at each kick and recovers with the given time constants."""
+    time = numpy.linspace(0, first + period * len(taus), 200001)
+    out = numpy.full_like(time, quiet)
+    phase = numpy.zeros_like(time)
+    for number, tau in enumerate(taus):
+        start = first + number * period
+        after = (time >= start) & (time < start + period)
+        out[after] = quiet - depth * numpy.exp(-(time[after] - start) / tau)
+        phase[(time >= start) & (time < start + 0.88 * period)] = 1.8
+    return time, out, phase
+
+
+# slew
+def test_slew_of_a_known_ramp():
+    print("slew: 3 V/us rising, 2 V/us falling")
+    time, stimulus, out = trapezoid(3.0, 2.0)
+    figures = slew.measure(time, stimulus, out)
+    assert figures["slew_rise_v_us"] == pytest.approx(3.0, rel=0.01)
+    assert figures["slew_fall_v_us"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_slew_keeps_the_edges_apart():
+    print("slew: 2 V/us rising, 3 V/us falling")
+    time, stimulus, out = trapezoid(2.0, 3.0)
+    figures = slew.measure(time, stimulus, out)
+    assert figures["slew_rise_v_us"] == pytest.approx(2.0, rel=0.01)
+    assert figures["slew_fall_v_us"] == pytest.approx(3.0, rel=0.01)
+
+
+@pytest.mark.parametrize("rise_tail, fall_tail", [(0.30, 0.12), (0.12, 0.30)])
+def test_tail_takes_the_lower_80_percent_point(rise_tail, fall_tail):
+    print(f"slew: tail {rise_tail} V on the rise, {fall_tail} V on the fall")
+    time, stimulus, out = trapezoid(3.0, 3.0)
+    tail = numpy.where(time < 4e-6, rise_tail, fall_tail)
+    figures = slew.measure(time, stimulus, out, tail)
+    assert figures["tail_vds_mv"] == pytest.approx(120.0, rel=1e-6)
+
+
+def test_slew_refuses_a_pin_that_never_moves():
+    time, stimulus, _ = trapezoid(3.0, 3.0)
+    with pytest.raises(ValueError):
+        slew.measure(time, stimulus, numpy.full_like(time, 0.9))
+
+
+# settling
+def test_settling_of_a_known_exponential():
+    tau = 80e-9
+    print(f"settle: tau {tau * 1e9:.0f} ns, 56 mV kick, 1 mV band")
+    time, out, phase = kicked_pin([tau, tau])
+    figures = settle.measure(time, out, phase)
+    assert figures["settle_ns"] == pytest.approx(tau * math.log(56) * 1e9, rel=0.01)
+    assert figures["kick_mv"] == pytest.approx(56, rel=0.01)
+    assert figures["kicks"] == 2
+
+
+@pytest.mark.parametrize("taus", [[60e-9, 150e-9, 90e-9], [150e-9, 90e-9, 60e-9]])
+def test_settling_picks_the_worst_kick(taus):
+    print(f"settle: kicks with tau {[round(t * 1e9) for t in taus]} ns")
+    time, out, phase = kicked_pin(taus)
+    figures = settle.measure(time, out, phase)
+    assert figures["settle_ns"] == pytest.approx(150e-9 * math.log(56) * 1e9, rel=0.01)
+
+
+def test_settling_refuses_a_record_that_ends_in_a_dump():
+    time, out, phase = kicked_pin([80e-9])
+    cut = time < 2.5e-6
+    with pytest.raises(ValueError):
+        settle.measure(time[cut], out[cut], phase[cut])
+
+
+# hold error
+@pytest.mark.parametrize("taus", [[100e-9, 200e-9], [200e-9, 100e-9]])
+def test_hold_error_picks_the_worst_kick(taus):
+    print(f"hold_error: kicks with tau {[round(t * 1e9) for t in taus]} ns")
+    time, out, phase = kicked_pin(taus)
+    figures = hold_error.measure(time, out, phase)
+    expected = 56 * math.exp(-600e-9 / 200e-9)
+    assert figures["hold_error_mv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_hold_error_sign_does_not_cancel():
+    time, out, phase = kicked_pin([200e-9])
+    mirrored = 2 * 0.9 - out
+    low = hold_error.measure(time, out, phase)["hold_error_mv"]
+    high = hold_error.measure(time, mirrored, phase)["hold_error_mv"]
+    assert low == pytest.approx(high, rel=1e-6) and low > 0
+
+
+# start-up
+@pytest.mark.parametrize("final", [0.9, -6e-6])
+def test_startup_of_a_known_exponential(final):
+    tau = 4e-6
+    print(f"startup: final {final}, tau {tau * 1e6:.0f} us, 0.5% band")
+    time = numpy.linspace(0, 100e-6, 100001)
+    signal = final * (1 - numpy.exp(-time / tau))
+    figures = startup.measure(time, signal, 0.5)
+    assert figures["startup_us"] == pytest.approx(tau * math.log(200) * 1e6, rel=0.01)
+
+
+def test_startup_refuses_a_record_too_short():
+    time = numpy.linspace(0, 20e-6, 2001)
+    signal = 0.9 * (1 - numpy.exp(-time / 4e-6))
+    with pytest.raises(ValueError):
+        startup.measure(time, signal, 0.5)
+
+
+# raw files
+def test_raw_round_trip_binary_and_ascii(raw_writer):
+    time = numpy.linspace(0, 1e-6, 11)
+    for binary in (True, False):
+        path = raw_writer(f"round_{binary}.raw", {"time": time, "v(out)": time * 2}, binary)
+        plot = rawfile.read(path)
+        assert numpy.allclose(rawfile.vector(plot, "out"), time * 2)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_truncated_raw_file_fails(raw_writer, binary):
+    time = numpy.linspace(0, 1e-6, 101)
+    path = raw_writer("whole.raw", {"time": time, "v(out)": time}, binary)
+    data = open(path, "rb").read()
+    cut = path + ".cut"
+    with open(cut, "wb") as handle:
+        handle.write(data[: len(data) - 40])
+    print(f"raw: reading a file cut by 40 bytes ({'binary' if binary else 'ascii'})")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(cut)
+
+
+def test_garbled_header_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: two\nNo. Points: 3\nVariables:\nBinary:\n")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(str(path))
+
+
+def test_missing_vector_fails(raw_writer):
+    path = raw_writer("few.raw", {"time": numpy.arange(3.0), "v(out)": numpy.arange(3.0)})
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.vector(rawfile.read(path), "phase")
+
+
+@pytest.mark.parametrize("script", ["slew", "settle", "hold_error"])
+def test_scripts_exit_nonzero_on_a_truncated_file(raw_writer, script):
+    time, stimulus, out = trapezoid(3.0, 3.0)
+    path = raw_writer("cut.raw", {"time": time, "input": stimulus, "out": out, "phase": stimulus})
+    data = open(path, "rb").read()
+    with open(path, "wb") as handle:
+        handle.write(data[:-1000])
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", f"{script}.py"), path],
+                            capture_output=True, text=True)
+    print(f"{script}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_startup_script_exits_nonzero_on_a_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "startup.py"),
+                             str(tmp_path / "none.raw"), "--band", "0.5"], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+# a file that ngspice wrote
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_rc_step(tmp_path):
+    shutil.copy(os.path.join(CASES, "rc_step.spice"), tmp_path)
+    print("ngspice: 10 kOhm and 10 pF step, 0.3 V")
+    subprocess.run(["ngspice", "-b", "rc_step.spice"], cwd=tmp_path, check=True, capture_output=True)
+    expected = 0.6 * 0.3 / (100e-9 * math.log(4)) * 1e-6
+    for name in ("rc_step.raw", "rc_step_ascii.raw"):
+        plot = rawfile.read(str(tmp_path / name))
+        figures = slew.measure(rawfile.vector(plot, "time"), rawfile.vector(plot, "input"),
+                               rawfile.vector(plot, "out"), rawfile.vector(plot, "tail"))
+        assert figures["slew_rise_v_us"] == pytest.approx(expected, rel=0.02)
+        assert figures["slew_fall_v_us"] == pytest.approx(expected, rel=0.02)
+        assert figures["tail_vds_mv"] == pytest.approx(200, rel=1e-6)
+
+
+def test_startup_counts_from_a_later_ramp():
+    tau = 4e-6
+    time = numpy.linspace(0, 300e-6, 300001)
+    signal = numpy.where(time < 50e-6, 0.9 * (1 - numpy.exp(-time / tau)), 0.0)
+    again = time >= 150e-6
+    signal[again] = 0.9 * (1 - numpy.exp(-(time[again] - 150e-6) / (2 * tau)))
+    figures = startup.measure(time, signal, 0.5, start=150e-6)
+    assert figures["startup_us"] == pytest.approx(2 * tau * math.log(200) * 1e6, rel=0.01)
