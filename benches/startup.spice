@@ -16,13 +16,17 @@ xdut vdd 0 trim3 trim2 trim1 trim0 vref klorefbuffer
 xload vref 0 mim_load cval=30e-12
 
 .control
-save v(vref) v(vdd) i(vsupply) v(xdut.hold)
+save v(vref) v(vdd) v(supply_src) i(vsupply) v(xdut.hold)
 tran 20n 120u
-meas tran supply_ua avg i(vsupply) from=100u to=120u
-let power = -supply_ua * {vdd} * 1e6
+let supply_power = -v(supply_src) * i(vsupply)
+meas tran power_w avg supply_power from=100u to=120u
+let power = power_w * 1e6
 echo "power_uw = $&power"
-meas tran hold_release_us when v(xdut.hold)={vdd/2} fall=last
-let release = hold_release_us * 1e6
+
+* hold release at half the final supply
+let half = v(vdd)[length(time) - 1] / 2
+meas tran hold_fall when v(xdut.hold)=$&half fall=last
+let release = hold_fall * 1e6
 echo "hold_release_us = $&release"
 print @c.xload.xc.c1[c]
 let signal = v(vref)
