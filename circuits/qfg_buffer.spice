@@ -1,0 +1,105 @@
+* QFG class AB buffer
+.subckt qfg_buffer vdd vss vin vout ib_amp ib_vb hold
+
+* mirror ib_amp into the tail
+* 3 uA a unit, deep enough in weak inversion to stay saturated at 0.12 V
+xbias_0 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbias_1 ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 12 uA tail, 2:1 off ib_amp
+xtail_0 tail ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_1 tail ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_2 tail ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_3 tail ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* sense the input
+* gm/Id of about 20 keeps VGS near 0.58 V at ss_cold, and 0.15 V of input
+* switches the pair fully. Two units a side (32 um2) hold the offset down.
+xin_p0 x vin tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_p1 x vin tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_n0 mirror fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_n1 mirror fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* feed the output back
+* One square of gate poly. The loop testbench injects its test signal across
+* this resistor, so the layout must draw it as this device.
+xlink vout fb sky130_fd_pr__res_generic_po w=0.5 l=1
+
+* load the pair
+* 1.5 uA a unit in strong inversion, so the load's gm stays near half the
+* pair's and adds little offset
+xload_d0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_d1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_d2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_d3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_x0 x mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_x1 x mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_x2 x mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_x3 x mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* source the output (Mp)
+* 64 uA at the load diode's VSG, so X rests on the mirror voltage.
+* The 0.5 um length keeps Cgs on X near 35 fF.
+xmp_0 vout x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmp_1 vout x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmp_2 vout x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmp_3 vout x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
+
+* set VB
+* one unit at ib_vb (4 uA)
+xvb ib_vb ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink the output (Mn)
+* 16 units of the VB unit, 64 uA at rest, about 75 fF of gate on Y
+xmn_0 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_1 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_2 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_3 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_4 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_5 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_6 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_7 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_8 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_9 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_10 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_11 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_12 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_13 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_14 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_15 vout y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* couple X to Y (Cbat)
+* 2 pF with its top plate on Y, for alpha of about 0.95
+xcbat y x sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* tie Y to VB (Rlarge)
+* minimum pfet_01v8 diode with its n-well on VB, in cutoff at zero bias
+xrlarge ib_vb ib_vb y ib_vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold Y on VB
+* The switch sits in its own p-well, tied to VB, inside a deep n-well on vdd.
+* Every junction on Y then faces VB at zero bias, so neither leakage nor gmin
+* pulls Y away from VB.
+xhold y hold ib_vb ib_vb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* compensate
+* 2 pF gives I/CC of 6 V/us, which keeps the slew above 3 V/us at ss_cold,
+* where the bias falls to 0.73 of nominal. About 11 kOhm puts the zero on fp2
+* at 32 pF, and its pole with CX (about 0.35 pF) sits near 40 MHz. The bottom
+* plate faces vout.
+xrz x comp vss sky130_fd_pr__res_high_po_0p35 l=10
+xcc comp vout sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* estimated wire load
+cw_x x vss 20f
+* estimated wire load
+cw_y y vss 5f
+* estimated wire load
+cw_mirror mirror vss 10f
+* estimated wire load
+cw_fb fb vss 10f
+* estimated wire load, Cbat bottom plate
+cw_cbat x vss 0.2p
+* estimated wire load, CC bottom plate
+cw_cc vout vss 0.2p
+
+.ends qfg_buffer
