@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test pytest signoff lock kick-plot plots clean
+.PHONY: all test pytest signoff lock kick-plot crossings clean
 
 all:
 	@echo "make: circuits and benches are sources, nothing to compile"
@@ -28,3 +28,9 @@ kick-plot:
 
 clean:
 	rm -rf build
+
+crossings:
+	$(PYTHON) scripts/crossings.py bias_startup --post "python3 measure/startup.py bias_startup.raw --band 1"
+	$(PYTHON) scripts/crossings.py bandgap_tc
+	$(PYTHON) scripts/crossings.py bandgap_startup --post "python3 measure/startup.py bandgap_startup.raw --band 0.5"
+	$(PYTHON) scripts/crossings.py buffer_kick --post "python3 measure/settle.py buffer_kick.raw"

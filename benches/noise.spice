@@ -3,7 +3,7 @@
 .include benches/load.spice
 .options sparse
 
-vsupply supply_src 0 dc {vdd}
+vsupply supply_src 0 dc {vdd} ac 1
 rsupply supply_src vdd 1
 
 * mid code 1000

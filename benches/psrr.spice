@@ -24,5 +24,9 @@ ac dec 20 10 10meg
 let rejection = -db(v(vref) / v(vdd))
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_100k_db find rejection at=100k
+
+* split the rejection between the bandgap and the buffer
+let core_rejection = -db(v(xdut.vbg) / v(vdd))
+meas ac vbg_psrr_10k_db find core_rejection at=10k
 .endc
 .end

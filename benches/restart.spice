@@ -16,9 +16,15 @@ xdut vdd 0 trim3 trim2 trim1 trim0 vref klorefbuffer
 xload vref 0 mim_load cval=30e-12
 
 .control
-save v(vref) v(xdut.xtimer.ramp)
+save v(vref) v(vdd) v(xdut.xtimer.ramp) v(xdut.hold) v(xdut.ready)
 tran 50n 1.22m
 meas tran ramp_at_restart find v(xdut.xtimer.ramp) at=1.1m
+
+* hold release after the second ramp, at half the final supply
+let half = v(vdd)[length(time) - 1] / 2
+meas tran hold_fall when v(xdut.hold)=$&half fall=last
+let release = (hold_fall - 1.1e-3) * 1e6
+echo "hold_release_us = $&release"
 let signal = v(vref)
 write restart.raw signal
 .endc

@@ -1,9 +1,9 @@
-* klorefbuffer kicks after a supply step
+* klorefbuffer kicks after a supply step down
 .include circuits/klorefbuffer.spice
 .include benches/load.spice
 .include benches/kick_load.spice
 
-* ramp to 1.1 vdd, step down to 0.9 vdd after hold is released
+* ramp to 1.1 vdd, step to 0.9 vdd over 10 us once hold is released
 vsupply supply_src 0 pwl(0 0 10u {1.1*vdd} 60u {1.1*vdd} 70u {0.9*vdd})
 rsupply supply_src vdd 1
 
@@ -16,14 +16,22 @@ rtrim0 0 trim0 1k
 xdut vdd 0 trim3 trim2 trim1 trim0 vref klorefbuffer
 xload vref 0 mim_load cval=30e-12
 
-* kicks from 100 us
-xkick vref vdd 0 kick_load tstart=100u
+* kicks from 150 us, 80 us after the step
+xkick vref vdd 0 kick_load tstart=150u
 
 .control
-save v(vref) v(xkick.phi2) i(vsupply)
-tran 2n 105.5u 0 5n
-meas tran supply_ua_before avg i(vsupply) from=50u to=59u
-meas tran supply_ua_after avg i(vsupply) from=90u to=99u
+save v(vref) v(xkick.phi2) v(supply_src) i(vsupply)
+tran 5n 155.05u 0 5n
+
+* supply power before the step and just before the kicks
+let supply_power = -v(supply_src) * i(vsupply)
+meas tran power_before avg supply_power from=50u to=59u
+meas tran power_after avg supply_power from=140u to=149u
+let before_uw = power_before * 1e6
+let after_uw = power_after * 1e6
+echo "power_before_uw = $&before_uw"
+echo "power_after_uw = $&after_uw"
+
 let out = v(vref)
 let phase = v(xkick.phi2)
 write supply_step.raw out phase

@@ -21,7 +21,7 @@ xkick vref vdd 0 kick_load tstart=60u
 
 .control
 save v(vref) v(xkick.phi2)
-tran 2n 65.5u 0 5n
+tran 2n 65.05u 0 5n
 let out = v(vref)
 let phase = v(xkick.phi2)
 write top_kick.raw out phase

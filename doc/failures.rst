@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each entry is a failure seen in simulation while the blocks were designed, with its cause and the fix that is now in the design. They are kept so that the same trap is recognised when a block is changed.
+
+Bias generator
+--------------
+
+Start-up never armed at ss_cold
+   The first start-up used an nfet injector on vp and a pfet detector that pulled a latch node up. That node rose with vdd through the detector's drain junction and gate capacitance, so the core stayed at 0.3 nA. The polarity was reversed: a keeper and a MIM capacitor to vdd hold the sense node high, an nfet copy of the core pulls it low, and the injector drives vn.
+
+Cascode bias made a second low-current state
+   The cascode gates were first fed by a pfet diode from an nfet copy of vn. At ss_cold that branch held the core at 27 pA, because the cascodes cut the core branches off. The cascode gates now sit on vn, so there is no bias branch to stall.
+
+Plain mirrors read high
+   Without cascodes the outputs were 8% high and held their current only up to about 0.56 V. Each output unit now has its own cascode.
+
+Bandgap
+-------
+
+Start-up relaxation oscillation
+   The first injector pulled the current-source gates low, so the core overshot, the OTA slewed the gates to the rail into the zero-current state, and the 20 pF on the core delayed the next detection. The core oscillated near 0.7 V. The injector now feeds the diode-side node only, gated by ready, so the OTA raises the current itself.
+
+Trim bit order reversed
+   The first netlist gave trim0 the largest segment. The segments were renumbered so that trim3 is the most significant bit.
+
+Trim segments cost TC
+   Short segments that were not built from the R2 unit were mostly contact head, which has no temperature coefficient, and cost about 5 ppm/C. Every segment is now made of parallel R2 units.
+
+Mismatch of 37 mV at vbg
+   The pfet_01v8_lvt threshold mismatch (10.9 mV um) times an offset gain of 13 at vbg gave 37 mV sigma. A larger pair, an nfet_01v8 mirror load, wider resistor units and core mirrors at lower gm/Id bring it to 7.3 mV sigma at tt.
+
+No model bin for a 30 um nfet_01v8
+   ngspice reported only "incomplete or empty netlist". The longest nfet_01v8 bin is 20.2 um, so the load uses 20 um devices.
+
+OTA pair in triode at 125 C
+   A 2/20 mirror load put the OTA's first-stage output at 0.84 V, which drove the pair into triode and gave 208 ppm/C. The load is now two 8/20 units a side.
+
+Right-half-plane zero in the OTA
+   After the pair and core grew, the 40 kOhm nulling resistor was below 1/gm of the second stage, and the phase margin fell to 37 to 42 degrees. The OTA now uses 98 kOhm with 4.2 pF.
+
+Benches
+-------
+
+Parameters inside .control
+   A measurement written as ``when v(hold)={vdd/2}`` fails inside a .control block, because vdd is a netlist parameter and not a vector there. The benches now take the threshold from the last point of the supply vector, or use a fixed level.
+
+Record ended inside a dump
+   The first top_kick run stopped 0.4 us into a sixth dump, and the hold error script refused the record. The run now stops after the fifth dump has ended.
+
+Noise source without an AC value
+   ngspice aborts .noise when the named input source has no AC value. The supply source in the noise bench now has ``ac 1``.
