@@ -50,5 +50,8 @@ echo "ota_drain_v_cold = $&drain_cold"
 echo "ota_drain_v_hot = $&drain_hot"
 echo "ota_diode_v_cold = $&diode_cold"
 echo "ota_diode_v_hot = $&diode_hot"
+
+* keep the curve for the datasheet
+write bandgap_tc.raw v(vbg)
 .endc
 .end

@@ -1,0 +1,105 @@
+# Datasheet curves from a sign-off run
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import kicks, rawfile, slew
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def raw(run, bench, corner):
+    return rawfile.read(os.path.join(run, "spec", bench, corner, f"{bench}.raw"))
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"plot_datasheet: wrote {path}")
+
+
+def plot_reference(run, folder):
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        plot = raw(run, "bandgap_tc", corner)
+        axis.plot(rawfile.vector(plot, "temp-sweep"), rawfile.vector(plot, "vbg") * 1e3, label=corner)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("vbg (mV)")
+    axis.set_title("Bandgap output at mid code, schematic")
+    axis.legend()
+    axis.grid(True, alpha=0.3)
+    save(figure, os.path.join(folder, "bandgap_tc.png"))
+
+
+def plot_slew(run, folder, sink_limits):
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in ("tt", "ss_cold"):
+        plot = raw(run, "buffer_slew", corner)
+        time = rawfile.vector(plot, "time")
+        out = rawfile.vector(plot, "out")
+        _, fall = slew.step_times(time, rawfile.vector(plot, "input"))
+        shown = (time >= fall - 50e-9) & (time <= fall + 400e-9)
+        line, = axis.plot((time[shown] - fall) * 1e9, out[shown], label=f"{corner} falling edge")
+
+        # draw the slope that the quiescent sink current alone would give
+        if corner in sink_limits:
+            start = float(numpy.interp(fall, time, out))
+            span = numpy.linspace(0, 0.3 / sink_limits[corner] * 1e3, 20)
+            axis.plot(span, start - sink_limits[corner] * span * 1e-3, linestyle="--", color=line.get_color(),
+                      label=f"{corner} quiescent sink limit")
+    axis.set_xlabel("time after the input step (ns)")
+    axis.set_ylabel("pin (V)")
+    axis.set_title("Falling step into 32 pF, schematic")
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, os.path.join(folder, "buffer_slew.png"))
+
+
+def plot_kick(run, folder):
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        plot = raw(run, "buffer_kick", corner)
+        time = rawfile.vector(plot, "time")
+        out = rawfile.vector(plot, "out")
+        start = kicks.dump_windows(time, rawfile.vector(plot, "phase"))[0][0]
+        quiet = kicks.quiet_value(time, out, start)
+        shown = (time >= start - 100e-9) & (time <= start + 900e-9)
+        axis.plot((time[shown] - start) * 1e9, (out[shown] - quiet) * 1e3, label=corner)
+    axis.axhspan(-1, 1, color="tab:green", alpha=0.2, label="1 mV band")
+    axis.axvline(600, color="tab:red", linestyle="--", label="600 ns")
+    axis.set_ylim(-10, 10)
+    axis.set_xlabel("time after the dump starts (ns)")
+    axis.set_ylabel("pin error (mV)")
+    axis.set_title("Pin after a 2 pF charge kick, schematic")
+    axis.legend(fontsize=8, ncol=2)
+    axis.grid(True, alpha=0.3)
+    save(figure, os.path.join(folder, "buffer_kick.png"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot the datasheet's curves from a signoff run folder")
+    parser.add_argument("run", help="for example build/signoff/klorefbuffer")
+    parser.add_argument("folder", help="where the PNG files go")
+    parser.add_argument("--sink-limit", action="append", default=[], metavar="CORNER=V_PER_US",
+                        help="sink_limit_v_us of a corner, from the run's figures")
+    args = parser.parse_args(argv)
+
+    os.makedirs(args.folder, exist_ok=True)
+    limits = dict((item.split("=")[0], float(item.split("=")[1])) for item in args.sink_limit)
+    plot_reference(args.run, args.folder)
+    plot_slew(args.run, args.folder, limits)
+    plot_kick(args.run, args.folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
