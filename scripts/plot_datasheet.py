@@ -20,6 +20,16 @@ def raw(run, bench, corner):
     return rawfile.read(os.path.join(run, "spec", bench, corner, f"{bench}.raw"))
 
 
+def printed(run, bench, corner, name):
+    """A figure that the deck printed as NAME = VALUE in its log."""
+    path = os.path.join(run, "spec", bench, corner, "run.log")
+    for line in open(path):
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise ValueError(f"{path} prints no {name}")
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path)
@@ -40,7 +50,7 @@ def plot_reference(run, folder):
     save(figure, os.path.join(folder, "bandgap_tc.png"))
 
 
-def plot_slew(run, folder, sink_limits):
+def plot_slew(run, folder):
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     for corner in ("tt", "ss_cold"):
         plot = raw(run, "buffer_slew", corner)
@@ -51,11 +61,11 @@ def plot_slew(run, folder, sink_limits):
         line, = axis.plot((time[shown] - fall) * 1e9, out[shown], label=f"{corner} falling edge")
 
         # draw the slope that the quiescent sink current alone would give
-        if corner in sink_limits:
-            start = float(numpy.interp(fall, time, out))
-            span = numpy.linspace(0, 0.3 / sink_limits[corner] * 1e3, 20)
-            axis.plot(span, start - sink_limits[corner] * span * 1e-3, linestyle="--", color=line.get_color(),
-                      label=f"{corner} quiescent sink limit")
+        limit = printed(run, "buffer_slew", corner, "sink_limit_v_us")
+        start = float(numpy.interp(fall, time, out))
+        span = numpy.linspace(0, 0.3 / limit * 1e3, 20)
+        axis.plot(span, start - limit * span * 1e-3, linestyle="--", color=line.get_color(),
+                  label=f"{corner} quiescent sink limit")
     axis.set_xlabel("time after the input step (ns)")
     axis.set_ylabel("pin (V)")
     axis.set_title("Falling step into 32 pF, schematic")
@@ -89,14 +99,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the datasheet's curves from a signoff run folder")
     parser.add_argument("run", help="for example build/signoff/klorefbuffer")
     parser.add_argument("folder", help="where the PNG files go")
-    parser.add_argument("--sink-limit", action="append", default=[], metavar="CORNER=V_PER_US",
-                        help="sink_limit_v_us of a corner, from the run's figures")
     args = parser.parse_args(argv)
 
     os.makedirs(args.folder, exist_ok=True)
-    limits = dict((item.split("=")[0], float(item.split("=")[1])) for item in args.sink_limit)
     plot_reference(args.run, args.folder)
-    plot_slew(args.run, args.folder, limits)
+    plot_slew(args.run, args.folder)
     plot_kick(args.run, args.folder)
     return 0
 
