@@ -76,10 +76,41 @@ xcbat y x sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xrlarge ib_vb ib_vb y ib_vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold Y on VB
-* The switch sits in its own p-well, tied to VB, inside a deep n-well on vdd.
-* Every junction on Y then faces VB at zero bias, so neither leakage nor gmin
-* pulls Y away from VB.
+* The switch sits in its own p-well, tied to VB, inside a deep n-well on vdd,
+* so its junctions on Y face VB at zero bias.
 xhold y hold ib_vb ib_vb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* restore Y to VB
+* Rlarge alone would leave the output stage off its 64 uA for 30 ms (tt) to
+* minutes (ss_cold) after a supply step with hold released. This pair compares
+* Y with VB and drives Y with at most 0.1 uA, which settles Y with a time
+* constant near 10 us. A kick still moves Y by 70 mV, and a long train of kicks
+* shifts Y by only 1.4 mV, so the class AB boost is kept.
+
+* bias the restoring pair
+* 53 nA at tt, a long, narrow copy of the VB unit
+xrestore_sink restore_bias ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrestore_bias restore_bias restore_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 uA tail, 2:1 off the bias diode
+xrestore_tail_0 restore_tail restore_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestore_tail_1 restore_tail restore_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compare Y with VB
+* The pair sits in its own n-well on restore_tail, which leaves the tail
+* device 0.27 V at ss_cold. 64 um2 a side keeps the offset on Y near 2 mV
+* sigma, at a cost of alpha falling by about 0.03.
+xrestore_ref restore_mirror ib_vb restore_tail restore_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrestore_y y y restore_tail restore_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror into Y
+* Two units in series put the diode within 20 mV of Y at every corner, so
+* both pair drains sit at one voltage and the systematic offset stays under
+* 0.2 mV. The drains on Y leak about 20 pA at ff_hot, which moves Y by under
+* 0.1 mV.
+xrestore_diode_0 restore_mirror restore_mirror restore_diode vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrestore_diode_1 restore_diode restore_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrestore_out_0 y restore_mirror restore_out vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrestore_out_1 restore_out restore_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * compensate
 * 2 pF gives I/CC of 6 V/us, which keeps the slew above 3 V/us at ss_cold,
@@ -91,8 +122,10 @@ xcc comp vout sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * estimated wire load
 cw_x x vss 20f
+* estimated wire load, with the restoring pair on Y
+cw_y y vss 10f
 * estimated wire load
-cw_y y vss 5f
+cw_restore_mirror restore_mirror vss 5f
 * estimated wire load
 cw_mirror mirror vss 10f
 * estimated wire load
