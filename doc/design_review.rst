@@ -15,7 +15,7 @@ The plan was reviewed before any design work by reading and hand calculation aga
    * - R1
      - Junction leakage and ngspice's gmin pull the quasi-floating node Y away from VB over milliseconds, which starves Mn at ss_cold and collapses the phase margin. Supply-ramp transients never show it.
      - serious
-     - The hold nfet sits in an isolated p-well tied to VB, so every junction on Y faces VB at zero bias. Block benches start from the operating point with hold low.
+     - The hold nfet sits in an isolated p-well tied to VB, so its junctions on Y face VB at zero bias. Block benches start from the operating point with hold low. Since S1, a current-limited pair also holds Y on VB, and its drains on Y leak about 20 pA at ff_hot, which moves Y by under 0.1 mV.
      - buffer_loop prints y_offset_mv and y_gmin_shift_mv (the move of Y when gmin drops from 1e-12 to 1e-15 S) at every corner.
    * - R2
      - pfet_01v8 needs about 1.13 V of source-gate voltage at ss_cold, so a pfet_01v8 mirror load drives the input device into triode at 1.05 V input, and a beta multiplier with a pfet_01v8 diode needs 1.75 V.
@@ -57,3 +57,23 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - moderate
      - Each run has a CPU budget: 3 minutes for the two whole-circuit benches, 30 s for block benches, 10 s a mismatch sample, 2 minutes for the model.
      - CI prints the run time of every bench and corner.
+   * - S1
+     - With hold released, Cbat fixes V(X) - V(Y), so a supply move from 1.98 to 1.62 V takes gate drive from both output devices, and only Rlarge restores Y. Held at tt: the step down starved the stage to 110 uW of supply power, and the step up drew 601 uW.
+     - serious
+     - A pfet pair on a 0.1 uA tail compares Y with VB and drives Y, restoring it with a time constant near 10 us. Its current limit moves almost no charge during a slew or a kick, so the class AB boost stays. Rlarge is unchanged.
+     - supply_step and supply_step_up at tt, rows supply_step_hold, supply_step_current, supply_step_up_hold and supply_step_up_power of the project's own.
+   * - S2
+     - The timer capacitor keeps its charge through a short supply dip, so a second power-up gets a short hold or none.
+     - serious
+     - The bandgap's ready output holds the timer capacitor at ground until the core has passed 0.65 V, so every power-up gets the whole hold time.
+     - restart at every corner, row restart of the project's own. It prints the hold release after the second ramp (28 us at ss_cold, as on the first ramp).
+   * - S3
+     - The direction of the trim code was undefined, and a search that assumes the opposite direction ends at the wrong extreme.
+     - moderate
+     - A trim pin at 1 adds its segment of R2, so a higher code gives a higher vbg. The 16-code table is in the README. The trim search is not built yet, and its rule is kept with it in signoff/pending.
+     - Not built yet.
+   * - S4
+     - A trim search clocked at 1 MHz decides each bit long before the 10 us output filter has settled.
+     - moderate
+     - Each trial must wait at least 50 us. The trim search is not built yet, and its rule is kept with it in signoff/pending.
+     - Not built yet.

@@ -39,6 +39,21 @@ OTA pair in triode at 125 C
 Right-half-plane zero in the OTA
    After the pair and core grew, the 40 kOhm nulling resistor was below 1/gm of the second stage, and the phase margin fell to 37 to 42 degrees. The OTA now uses 98 kOhm with 4.2 pF.
 
+Buffer
+------
+
+Output stage off its current after a supply step
+   With hold released, a supply step from 1.98 to 1.62 V at tt left the whole circuit at 110 uW instead of 206 uW, and the step up drew 601 uW, because Cbat fixed V(X) - V(Y) and Rlarge restores Y only over 30 ms. A pfet pair on a 0.1 uA tail now compares Y with VB and drives Y.
+
+Restoring pair with an nfet input left Y high
+   An nfet pair with a pfet mirror left Y 2 to 8 mV above VB, because the two drains sat at different voltages and a weak-inversion device's gain is only about 150. The pair is now pfet with an nfet mirror whose diode sits near VB.
+
+Restoring mirror in triode at ff_hot
+   A stack of four mirror units put the pair's reference side in triode at ff_hot (0.06 V across it), with Y 9.7 mV high. Two 0.84/20 units in series keep both drains within 20 mV of Y.
+
+Well diode stalled the transient
+   The hold switch's p-well to deep n-well junction was first modelled with the kit's pw2dn parasitic diode. ngspice warned "IKR too small" and took 5 minutes for 0.3 us of the slew run. The junction is reverse-biased and carries nothing, so it is described in a comment and not simulated.
+
 Benches
 -------
 

@@ -1,0 +1,103 @@
+# klorefbuffer
+
+klorefbuffer is a 0.9 V buffered voltage reference for a power-management chip, built in SKY130 from 1.8 V devices. It runs from a single 1.62 to 1.98 V supply over -40 to 125 C. A beta-multiplier bias generator feeds a Banba current-mode bandgap, and a quasi-floating-gate (QFG) class AB unity-gain buffer copies the bandgap's output to the reference pin. The pin drives 30 pF and a 2 pF sampling load that is discharged and dumped onto it once a microsecond. The pin is back within 1 mV of its quiet value 600 ns after each dump, on about 234 uW at the typical corner.
+
+The buffer's output stage is what sets the design apart. A class A Miller buffer can sink no more than its quiescent current, which is 64 uA here and gives only 2 V/us into 32 pF. In the QFG stage the gate of the nfet sink (node Y) is coupled to the first stage's output through the MIM capacitor Cbat, so the sink is boosted on large signals, while a minimum pfet_01v8 diode in cutoff (Rlarge) and a mirror from the bias generator set its quiescent current. The technique is from *Design of Two-Stage Class AB CMOS Buffers: A Systematic Approach* (López-Martín et al., ETRI Journal, 2011), section II.2.
+
+```
+            ib_ota                      ib_amp, ib_vb
+   +----------+----------------------------+----------+
+   |          v                            v          |
+ bias_gen   bandgap --vbg 0.9 V--> qfg_buffer --vref--+--> pin: 30 pF + kick load
+   |        (OTA, RC filter)  ^            ^ hold
+   +--ib_tmr--> startup_timer-+---hold-----+
+                 ^ ready        trim[3:0] --> bandgap
+                 +------------ bandgap
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | single supply |
+| vss | ground | 0 V | substrate and ground |
+| trim3 to trim0 | input | CMOS, static | bandgap trim code, mid code 1000 gives 0.9 V |
+| vref | output | 0.9 V | buffered reference pin |
+
+A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code always gives a higher output. One step is about 3.5 mV. The table below was read at tt from the bandgap's operating point, one run per code.
+
+| Code | vbg (V) | Code | vbg (V) | Code | vbg (V) | Code | vbg (V) |
+|---|---|---|---|---|---|---|---|
+| 0000 | 0.8692 | 0100 | 0.8844 | 1000 | 0.9000 | 1100 | 0.9152 |
+| 0001 | 0.8727 | 0101 | 0.8879 | 1001 | 0.9035 | 1101 | 0.9187 |
+| 0010 | 0.8766 | 0110 | 0.8918 | 1010 | 0.9074 | 1110 | 0.9226 |
+| 0011 | 0.8801 | 0111 | 0.8953 | 1011 | 0.9109 | 1111 | 0.9261 |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in circuits/, with the reason for each size beside the device. circuits/klorefbuffer.spice wires them together.
+
+| Block | Contents | Supply current at tt |
+|---|---|---|
+| bias_gen | weak-inversion beta multiplier on res_high_po, latch start-up with no static current, cascoded pfet_01v8_lvt output mirrors (ib_ota 5 uA, ib_amp 6 uA, ib_vb 4 uA, ib_tmr 0.5 uA) | 25.5 uA |
+| bandgap_ota | two-stage Miller OTA, pfet_01v8_lvt input pair, nulling resistor | 10 uA, fed from ib_ota |
+| bandgap | Banba core with pnp_05v5 at 1:8, split R1 with the OTA on the taps, start-up with a ready output, four trim switches, 500 kOhm and 20 pF output filter that hold bypasses | 24 uA beside the OTA |
+| qfg_buffer | nfet_01v8_lvt pair with pfet_01v8_lvt mirror load, pfet_01v8_lvt source over 16 nfet sink units, Cbat, Rlarge, a 0.1 uA restoring pair on Y, hold switch, 2 pF Miller capacitor with nulling resistor | 77.7 uA |
+| startup_timer | 0.1 uA into a 1.7 pF MIM capacitor, cleared while the bandgap is not ready, inverter chain | 1 uA |
+
+At power-up the timer holds Y on VB and bypasses the bandgap's filter, so the buffer starts as a class A follower of the unfiltered output. The bandgap's ready output keeps the timer cleared until its core has passed 0.65 V, so that every power-up, including one after a short supply dip, gets its whole hold time. The timer then releases hold about 13 us later at tt.
+
+Once hold is released, Cbat holds the voltage between X and Y, so a slow supply move would take gate drive from both output devices. A pfet pair on a 0.1 uA tail compares Y with VB and drives Y back with a time constant near 10 us. Its current is too small to move Y noticeably during a slew or a kick, so the class AB boost is kept.
+
+## Tools
+
+You need these on the machine:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's tested sign-off command; `signoff help` describes it |
+| ngspice 45 | every bench |
+| Python 3 with numpy, pytest and matplotlib | measurement scripts, tests and plots (requirements.txt) |
+| SKY130 PDK under $PDK_ROOT | device models |
+
+signoff runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+
+## Running it
+
+On a fresh machine, this runs the whole circuit in transistors at the typical corner and plots the pin around the first kick as build/kick_tt.png:
+
+    python3 -m pip install -r requirements.txt && make kick-plot
+
+This runs the tests, which are pytest on the measurement scripts and then `signoff run` on every configuration in signoff/:
+
+    python3 -m pip install -r requirements.txt && make test
+
+`bash .ci/run` does the same from nothing, installing its own packages first. To run one bench at one corner while you work, use `signoff sim signoff/klorefbuffer.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossing corners that the sign-off corners leave out (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, tt with low and with high passives, ss with low passives).
+
+## Benches
+
+Every bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized from the corner's MIM density (benches/load.spice), so each equals its nominal value at every corner. The kick load (benches/kick_load.spice) is a 2 pF MIM capacitor with two transmission gates on their own non-overlapping 1 MHz phases. Waveform figures are computed from the raw file by the scripts in measure/, which have their own tests in tests/.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| buffer_slew | buffer, 0.75 to 1.05 V steps into 32 pF | slew_rise_v_us, slew_fall_v_us, sink_limit_v_us, tail_vds_mv |
+| buffer_kick | buffer, 30 pF and the kick load, five kicks | settle_ns |
+| buffer_loop | buffer loop gain at 10 pF and 32 pF | pm_10p_deg, pm_32p_deg, ugf_mhz, y_offset_mv, y_gmin_shift_mv |
+| buffer_offset | buffer over 30 mismatch samples | offset_mv |
+| bandgap_tc | bandgap over -40 to 125 C at mid code | tc_ppm_c, vbg_v, OTA headroom at both ends |
+| bandgap_loop | bandgap OTA loop gain | pm_deg |
+| bias_startup, bandgap_startup | 10 us supply ramp | startup_us |
+| startup | whole circuit, 10 us ramp, 120 us | startup_us, power_uw |
+| top_kick | whole circuit, kicks from 60 us | hold_error_mv |
+| restart | whole circuit, second ramp after 1 ms off | startup_us |
+| supply_step, supply_step_up | whole circuit, supply moved across its range after start-up, then kicks | hold_error_mv, power_before_uw, power_after_uw |
+| psrr, noise | whole circuit, .ac and .noise | psrr_10k_db, noise_uvrms |
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan, their fixes and what covers them.
+- doc/failures.rst: design failures met in simulation, with cause and fix.
