@@ -39,9 +39,10 @@ def save(figure, path):
 
 def plot_reference(run, folder):
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for corner in CORNERS:
+    # ss_cold and ss_hot sweep the same process and supply, so one curve stands for both
+    for corner, label in (("tt", "tt, 1.80 V"), ("ss_cold", "ss, 1.62 V"), ("ff_hot", "ff, 1.98 V")):
         plot = raw(run, "bandgap_tc", corner)
-        axis.plot(rawfile.vector(plot, "temp-sweep"), rawfile.vector(plot, "vbg") * 1e3, label=corner)
+        axis.plot(rawfile.vector(plot, "temp-sweep"), rawfile.vector(plot, "vbg") * 1e3, label=label)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("vbg (mV)")
     axis.set_title("Bandgap output at mid code, schematic")

@@ -17,7 +17,39 @@ The buffer's output stage is what sets the design apart. A class A Miller buffer
 
 ## Results
 
-RESULTS_TABLE
+The figures come from one CI run (`bash .ci/run` on a fresh clone, 2026-12-25, commit 7b53e34), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. Every figure is a schematic figure: no block is drawn yet.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Rising slew, 0.3 V step into 32 pF | at least 2.5 V/us | 3.02 V/us | ss_cold | schematic |
+| Falling slew, 0.3 V step into 32 pF | at least 2.5 V/us | 3.32 V/us | ss_cold | schematic |
+| Settling after the 2 pF kick, to 1 mV | at most 600 ns | 146 ns | ss_hot | schematic |
+| Phase margin, 10 pF | at least 55 deg | 79.1 deg | ff_hot | schematic |
+| Phase margin, 32 pF | at least 55 deg | 63.4 deg | ff_hot | schematic |
+| Temperature coefficient, mid code, untrimmed | at most 60 ppm/C | 28.9 ppm/C | ss | schematic |
+| Offset, 3 sigma of 30 samples | at most 12 mV | 3.68 mV | tt | schematic |
+| Start-up, 10 us ramp, pin within 0.5% | at most 40 us | 27.6 us | ff_hot | schematic |
+| Quiescent power | at most 300 uW | 233.9 uW | tt | schematic |
+| Whole circuit, pin error 600 ns after each kick, tt alone | at most 1 mV | 0.088 mV | tt | schematic |
+| Whole circuit, pin error 600 ns after each kick | at most 1 mV | 0.105 mV | ff_hot | schematic |
+| Bandgap OTA loop phase margin | at least 55 deg | 61.8 deg | ff_hot | schematic |
+| Bias generator start-up, within 1% | at most 40 us | 10.0 us | ff_hot | schematic |
+| Bandgap start-up, within 0.5% | at most 40 us | 27.7 us | ff_hot | schematic |
+| Supply rejection at 10 kHz (stretch) | at least 45 dB | 15.2 dB, missed | ss_cold | schematic |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 188 uVrms, missed | ff_hot | schematic |
+
+The project adds rows of its own for cases found when the plan was reviewed (doc/design_review.rst).
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Bandgap start-up over 10 mismatch samples | at most 40 us | 38.4 us | ss_cold | schematic |
+| Second power-up after 1 ms off | at most 40 us | 27.6 us | ff_hot | schematic |
+| Pin error after a step from 1.98 to 1.62 V | at most 1 mV | 0.016 mV | tt | schematic |
+| Supply power after that step | at least 165 uW | 205.8 uW | tt | schematic |
+| Pin error after a step from 1.62 to 1.98 V | at most 1 mV | 0.053 mV | tt | schematic |
+| Supply power after that step | at most 300 uW | 263.4 uW | tt | schematic |
+
+Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the trim-search logic with its bench, reset test and OpenROAD flow, the buffer's layout, and three of the four planted faults. The stretch rows for supply rejection and noise are missed, as the tables show.
 
 ## Ports
 
@@ -28,14 +60,7 @@ RESULTS_TABLE
 | trim3 to trim0 | input | CMOS, static | bandgap trim code, mid code 1000 gives 0.9 V |
 | vref | output | 0.9 V | buffered reference pin |
 
-A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code always gives a higher output. One step is about 3.5 mV. The table below was read at tt from the bandgap's operating point, one run per code.
-
-| Code | vbg (V) | Code | vbg (V) | Code | vbg (V) | Code | vbg (V) |
-|---|---|---|---|---|---|---|---|
-| 0000 | 0.8692 | 0100 | 0.8844 | 1000 | 0.9000 | 1100 | 0.9152 |
-| 0001 | 0.8727 | 0101 | 0.8879 | 1001 | 0.9035 | 1101 | 0.9187 |
-| 0010 | 0.8766 | 0110 | 0.8918 | 1010 | 0.9074 | 1110 | 0.9226 |
-| 0011 | 0.8801 | 0111 | 0.8953 | 1011 | 0.9109 | 1111 | 0.9261 |
+A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a higher output, about 3.5 mV a step. The datasheet (doc/datasheet.rst) has the table of all 16 codes.
 
 ## Blocks
 
@@ -99,5 +124,7 @@ Every bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized 
 
 ## Documents
 
+- doc/datasheet.rst: characteristics over the corners, the falling slew against the quiescent sink limit, the design notes and the trim table.
+- doc/crossings.rst: the crossing corners and their figures.
 - doc/design_review.rst: the faults found in the plan, their fixes and what covers them.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
