@@ -6,7 +6,7 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import edges, kicks, rawfile
+from measure import edges, kicks, rawfile, report
 
 
 def measure(time, out, phase, delay=600e-9):
@@ -24,19 +24,12 @@ def main(argv=None):
     parser.add_argument("--delay-ns", type=float, default=600.0)
     args = parser.parse_args(argv)
 
-    path = rawfile.run_path(args.raw)
-    print(f"hold_error: reading {path}", file=sys.stderr)
-    plot = rawfile.read(path)
+    plot = report.load("hold_error", args.raw)
     figures = measure(rawfile.vector(plot, "time"), rawfile.vector(plot, args.out),
                       rawfile.vector(plot, args.phase), args.delay_ns * 1e-9)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report.emit(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (rawfile.RawFileError, ValueError) as error:
-        print(f"hold_error: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run("hold_error", main)

@@ -6,7 +6,7 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import edges, kicks, rawfile
+from measure import edges, kicks, rawfile, report
 
 
 def measure(time, out, phase, band=1e-3):
@@ -30,19 +30,12 @@ def main(argv=None):
     parser.add_argument("--band-mv", type=float, default=1.0)
     args = parser.parse_args(argv)
 
-    path = rawfile.run_path(args.raw)
-    print(f"settle: reading {path}", file=sys.stderr)
-    plot = rawfile.read(path)
+    plot = report.load("settle", args.raw)
     figures = measure(rawfile.vector(plot, "time"), rawfile.vector(plot, args.out),
                       rawfile.vector(plot, args.phase), args.band_mv * 1e-3)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report.emit(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (rawfile.RawFileError, ValueError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run("settle", main)

@@ -8,7 +8,7 @@ import numpy
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import edges, rawfile
+from measure import edges, rawfile, report
 
 
 def step_times(time, stimulus):
@@ -63,20 +63,13 @@ def main(argv=None):
     parser.add_argument("--tail", default="tail")
     args = parser.parse_args(argv)
 
-    path = rawfile.run_path(args.raw)
-    print(f"slew: reading {path}", file=sys.stderr)
-    plot = rawfile.read(path)
+    plot = report.load("slew", args.raw)
     time = rawfile.vector(plot, "time")
     tail = rawfile.vector(plot, args.tail) if args.tail else None
     figures = measure(time, rawfile.vector(plot, args.input), rawfile.vector(plot, args.out), tail)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report.emit(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (rawfile.RawFileError, ValueError) as error:
-        print(f"slew: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run("slew", main)

@@ -6,7 +6,7 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import edges, rawfile
+from measure import edges, rawfile, report
 
 
 def measure(time, signal, band_percent, start=None):
@@ -35,19 +35,12 @@ def main(argv=None):
     parser.add_argument("--start-us", type=float, help="count from this time instead of the record's start")
     args = parser.parse_args(argv)
 
-    path = rawfile.run_path(args.raw)
-    print(f"startup: reading {path}", file=sys.stderr)
-    plot = rawfile.read(path)
+    plot = report.load("startup", args.raw)
     figures = measure(rawfile.vector(plot, "time"), rawfile.vector(plot, args.signal), args.band,
                       None if args.start_us is None else args.start_us * 1e-6)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report.emit(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (rawfile.RawFileError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run("startup", main)
