@@ -16,6 +16,12 @@ xdut vdd 0 trim3 trim2 trim1 trim0 vref klorefbuffer
 xload vref 0 mim_load cval=30e-12
 
 .control
+
+* print the load from the device
+op
+let load_pf = @c.xload.xc.c1[c] * 1e12
+echo "load_pf = $&load_pf"
+
 noise v(vref) vsupply dec 20 10 100k 1
 setplot noise2
 let total = onoise_total * 1e6

@@ -20,6 +20,8 @@ let hold_v = v(xdut.hold)
 let vref_v = v(vref)
 echo "hold_v = $&hold_v"
 echo "vref_v = $&vref_v"
+let load_pf = @c.xload.xc.c1[c] * 1e12
+echo "load_pf = $&load_pf"
 ac dec 20 10 10meg
 let rejection = -db(v(vref) / v(vdd))
 meas ac psrr_10k_db find rejection at=10k

@@ -28,7 +28,10 @@ let half = v(vdd)[length(time) - 1] / 2
 meas tran hold_fall when v(xdut.hold)=$&half fall=last
 let release = hold_fall * 1e6
 echo "hold_release_us = $&release"
-print @c.xload.xc.c1[c]
+
+* print the load from the device
+let load_pf = @c.xload.xc.c1[c] * 1e12
+echo "load_pf = $&load_pf"
 let signal = v(vref)
 write startup.raw signal
 .endc

@@ -32,6 +32,10 @@ let after_uw = power_after * 1e6
 echo "power_before_uw = $&before_uw"
 echo "power_after_uw = $&after_uw"
 
+* print the load from the device
+let load_pf = @c.xload.xc.c1[c] * 1e12
+echo "load_pf = $&load_pf"
+
 let out = v(vref)
 let phase = v(xkick.phi2)
 write supply_step_up.raw out phase

@@ -22,6 +22,10 @@ xkick vref vdd 0 kick_load tstart=60u
 .control
 save v(vref) v(xkick.phi2)
 tran 2n 65.05u 0 5n
+* print the load from the device
+let load_pf = @c.xload.xc.c1[c] * 1e12
+echo "load_pf = $&load_pf"
+
 let out = v(vref)
 let phase = v(xkick.phi2)
 write top_kick.raw out phase
