@@ -58,7 +58,7 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - Each run has a CPU budget: 3 minutes for the two whole-circuit benches, 30 s for block benches, 10 s a mismatch sample, 2 minutes for the model.
      - CI prints the run time of every bench and corner.
    * - S1
-     - With hold released, Cbat fixes V(X) - V(Y), so a supply move from 1.98 to 1.62 V takes gate drive from both output devices, and only Rlarge restores Y. Held at tt: the step down starved the stage to 110 uW of supply power, and the step up drew 601 uW.
+     - With hold released, Cbat fixes V(X) - V(Y), so a supply move from 1.98 to 1.62 V takes gate drive from both output devices, and only Rlarge restores Y. Held at tt in `signoff sim` runs of supply_step and supply_step_up before the fix: the step down starved the stage to 110 uW of supply power, and the step up drew 601 uW.
      - serious
      - A pfet pair on a 0.1 uA tail compares Y with VB and drives Y, restoring it with a time constant near 10 us. Its current limit moves almost no charge during a slew or a kick, so the class AB boost stays. Rlarge is unchanged.
      - supply_step and supply_step_up at tt, rows supply_step_hold, supply_step_current, supply_step_up_hold and supply_step_up_power of the project's own.
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - The timer capacitor keeps its charge through a short supply dip, so a second power-up gets a short hold or none.
      - serious
      - The bandgap's ready output holds the timer capacitor at ground until the core has passed 0.65 V, so every power-up gets the whole hold time.
-     - restart at every corner, row restart of the project's own. It prints the hold release after the second ramp (28 us at ss_cold, as on the first ramp).
+     - restart at every corner, row restart of the project's own. It prints the hold release after the second ramp, 28 us at ss_cold in a `signoff sim` run of restart, as on the first ramp.
    * - S3
      - The direction of the trim code was undefined, and a search that assumes the opposite direction ends at the wrong extreme.
      - moderate

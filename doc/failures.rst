@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure seen in simulation while the blocks were designed, with its cause and the fix that is now in the design. They are kept so that the same trap is recognised when a block is changed.
+Each entry is a failure seen in simulation while the blocks were designed, with its cause and the fix that is now in the design. They are kept so that the same trap is recognised when a block is changed. The figures in these notes come from the scratch simulations made while each block was designed, which are not kept, and not from the CI run.
 
 Bias generator
 --------------

@@ -69,10 +69,12 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 | Block | Contents | Supply current at tt |
 |---|---|---|
 | bias_gen | weak-inversion beta multiplier on res_high_po, latch start-up with no static current, cascoded pfet_01v8_lvt output mirrors (ib_ota 5 uA, ib_amp 6 uA, ib_vb 4 uA, ib_tmr 0.5 uA) | 25.5 uA |
-| bandgap_ota | two-stage Miller OTA, pfet_01v8_lvt input pair, nulling resistor | 10 uA, fed from ib_ota |
-| bandgap | Banba core with pnp_05v5 at 1:8, split R1 with the OTA on the taps, start-up with a ready output, four trim switches, 500 kOhm and 20 pF output filter that hold bypasses | 24 uA beside the OTA |
+| bandgap_ota | two-stage Miller OTA, pfet_01v8_lvt input pair, nulling resistor | about 10 uA, counted in the bandgap's figure |
+| bandgap | Banba core with pnp_05v5 at 1:8, split R1 with the OTA on the taps, start-up with a ready output, four trim switches, 500 kOhm and 20 pF output filter that hold bypasses | 29.1 uA with its OTA, beside ib_ota |
 | qfg_buffer | nfet_01v8_lvt pair with pfet_01v8_lvt mirror load, pfet_01v8_lvt source over 16 nfet sink units, Cbat, Rlarge, a 0.1 uA restoring pair on Y, hold switch, 2 pF Miller capacitor with nulling resistor | 77.7 uA |
 | startup_timer | 0.1 uA into a 1.7 pF MIM capacitor, cleared while the bandgap is not ready, inverter chain | 1 uA |
+
+The supply currents were read from single-bench runs at tt while each block was designed, not from the CI run. The whole circuit's 233.9 uW at tt is the CI figure in the results table.
 
 At power-up the timer holds Y on VB and bypasses the bandgap's filter, so the buffer starts as a class A follower of the unfiltered output. The bandgap's ready output keeps the timer cleared until its core has passed 0.65 V, so that every power-up, including one after a short supply dip, gets its whole hold time. The timer then releases hold about 13 us later at tt.
 
