@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reading and hand calculation aga
    * - R3
      - The 0.3 V step is bandwidth-limited at 10 uA, 2 pF and 3 MHz, giving at most 2.4 V/us at ss_hot, and the tail drops to 30 to 80 mV at 0.75 V input and ss_cold.
      - serious
-     - Weak-inversion beta multiplier, 12 uA tail, 2.5 pF CC, pair at gm/Id 10 to 14, unity-gain frequency of 3 MHz or more at every corner.
+     - Weak-inversion beta multiplier, 12 uA tail, 2.5 pF CC, pair at gm/Id 10 to 14, unity-gain frequency of 3 MHz or more at every corner. As built, CC is 2.0 pF and the pair runs near gm/Id 20 without degeneration, because the bias falls to 0.73 of nominal at ss_cold and 2.5 pF left only 2.64 V/us there. The unity-gain frequency is 6.3 MHz or more.
      - buffer_slew prints tail_vds_mv at the 80% points at every corner.
    * - R4
      - fp2 is gm_out CC / (2 pi (CX CL + CC CL + CX CC)), not gm_out / (2 pi CL). With CX of 0.65 pF the phase margin into 32 pF at ff_hot is about 49 degrees.
