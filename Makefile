@@ -30,7 +30,6 @@ clean:
 	rm -rf build
 
 crossings:
-	$(PYTHON) scripts/crossings.py bias_startup --post "python3 measure/startup.py bias_startup.raw --band 1"
-	$(PYTHON) scripts/crossings.py bandgap_tc
-	$(PYTHON) scripts/crossings.py bandgap_startup --post "python3 measure/startup.py bandgap_startup.raw --band 0.5"
-	$(PYTHON) scripts/crossings.py buffer_kick --post "python3 measure/settle.py buffer_kick.raw"
+	@for bench in bias_startup bandgap_tc bandgap_startup buffer_kick; do \
+		$(PYTHON) scripts/crossings.py $$bench || exit 1; \
+	done

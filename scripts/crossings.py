@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -33,12 +34,22 @@ def retarget(deck, process, vdd, temp, passives):
     return deck
 
 
+def bench_post(bench):
+    """The post script that the sign-off configuration gives the bench, if any."""
+    with open(os.path.join(ROOT, "signoff", "klorefbuffer.toml"), "rb") as handle:
+        configuration = tomllib.load(handle)
+    for entry in configuration.get("bench", []):
+        if entry["name"] == bench:
+            return entry.get("post")
+    raise SystemExit(f"crossings: no bench named {bench} in the configuration")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a bench at the crossing corners")
     parser.add_argument("bench")
-    parser.add_argument("--post", help="post script and its arguments, as in the configuration")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "crossings"))
     args = parser.parse_args(argv)
+    post_command = bench_post(args.bench)
 
     # write the tt deck through signoff
     base = os.path.join(args.out, args.bench, "tt")
@@ -63,8 +74,8 @@ def main(argv=None):
         if run.returncode != 0 or any("error" in line.lower() for line in lines):
             failed = True
             figures.append("ngspice reported an error, see run.log")
-        if args.post:
-            post = subprocess.run(args.post.split(), cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder),
+        if post_command:
+            post = subprocess.run(post_command.split(), cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder),
                                   capture_output=True, text=True)
             figures += post.stdout.split("\n")
             if post.returncode != 0:
