@@ -3,10 +3,17 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test pytest signoff lock kick-plot crossings clean
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-all:
-	@echo "make: circuits and benches are sources, nothing to compile"
+.PHONY: all layout layout-plot test pytest signoff lock kick-plot crossings clean
+
+all: layout
+
+layout:
+	$(LAYOUT_PYTHON) layout/qfg_buffer.py
+
+layout-plot: layout
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/gds/qfg_buffer.gds -rd png=doc/img/qfg_buffer_layout.png
 
 test: pytest signoff
 

@@ -1,0 +1,572 @@
+# QFG buffer layout
+
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+UNIT_DIR = os.path.join(OUT, "units")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "tap": (65, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# Magic's device generators draw every unit. The keys name the cells in the
+# GDS and the values are gencell arguments.
+UNITS = {
+    "nfet_8x2": "nfet_01v8_lvt w 8 l 2 guard 1",
+    "nfet_2x0p5": "nfet_01v8_lvt w 2 l 0.5 guard 1",
+    "pfet_2x2": "pfet_01v8_lvt w 2 l 2 guard 1",
+    "pfet_3p3x0p5": "pfet_01v8_lvt w 3.3 l 0.5 guard 1",
+    "pfet_rlarge": "pfet_01v8 w 0.42 l 0.15 guard 1",
+    "nfet_hold": "nfet_01v8 w 0.42 l 0.15 guard 1",
+    "nfet_0p42x20": "nfet_01v8_lvt w 0.42 l 20 guard 1",
+    "nfet_0p84x20": "nfet_01v8_lvt w 0.84 l 20 guard 1",
+    "pfet_1x20": "pfet_01v8_lvt w 1 l 20 guard 1",
+    "pfet_4x16": "pfet_01v8_lvt w 4 l 16 guard 1",
+    # The generator's lmin of 1.65 um is lowered to draw the one-um link.
+    "res_link": "res_generic_po w 0.5 l 1 lmin 1 guard 1",
+    "res_zero": "res_high_po_0p35 l 10 guard 1",
+    # Cbat and CC are 31.5 um squares, over the generator's 30 um side limit,
+    # so each is drawn as two units of the same total area.
+    "mim_half": "cap_mim_m3_1 w 22.275 l 22.275",
+}
+# isolated p-well for the hold switch, drawn by Magic's deep n-well tool
+WELLS = {"dnwell_hold": (5.15, 5.56)}
+
+TRACK = 0.32
+GRID = 0.005
+
+# Free area kept for a later group of small devices next to the hold switch
+# and the restoring circuit. The block may grow to the right and upwards
+# from it without moving anything else.
+RESERVED = (42.6, 55.3, 51.3, 74.5)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# generate the unit devices
+def generate_units():
+    os.makedirs(UNIT_DIR, exist_ok=True)
+    lines = [
+        "proc unit {name device args} {",
+        "    load $name",
+        "    box 0um 0um 0um 0um",
+        "    eval magic::gencell sky130::sky130_fd_pr__$device x1 $args",
+        "    select top cell",
+        f"    gds write {UNIT_DIR}/$name.gds",
+        "}",
+        "proc well {name width height} {",
+        "    load $name",
+        "    box 0um 0um ${width}um ${height}um",
+        "    sky130::deep_nwell_draw",
+        "    select top cell",
+        f"    gds write {UNIT_DIR}/$name.gds",
+        "}",
+    ]
+    lines += [f"unit {name} {args}" for name, args in UNITS.items()]
+    lines += [f"well {name} {width} {height}" for name, (width, height) in WELLS.items()]
+    lines.append("quit -noprompt")
+    script = "\n".join(lines) + "\n"
+    path = os.path.join(UNIT_DIR, "units.tcl")
+    names = list(UNITS) + list(WELLS)
+    built = all(os.path.exists(os.path.join(UNIT_DIR, name + ".gds")) for name in names)
+    if built and os.path.exists(path) and open(path).read() == script:
+        return
+    with open(path, "w") as handle:
+        handle.write(script)
+    print("qfg_buffer: generating unit devices with Magic")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, path],
+                            capture_output=True, text=True, cwd=UNIT_DIR)
+    missing = [name for name in names if not os.path.exists(os.path.join(UNIT_DIR, name + ".gds"))]
+    if result.returncode or missing:
+        sys.stderr.write(result.stdout + result.stderr)
+        sys.exit(f"qfg_buffer: Magic did not write {', '.join(missing) or 'its units'}")
+
+
+class Unit:
+    def __init__(self, layout, name):
+        source = db.Layout()
+        source.read(os.path.join(UNIT_DIR, name + ".gds"))
+        self.cell = layout.create_cell(name)
+        self.cell.copy_tree(source.top_cell())
+        self.cell.flatten(True)
+        self.layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        if name.startswith("mim"):
+            self.crop_mim()
+        tap = self.cell.dbbox_per_layer(self.layer["tap"])
+        deep = self.cell.dbbox_per_layer(self.layer["dnwell"])
+        if not deep.empty():
+            anchor = deep
+        elif not tap.empty():
+            # units abut on the centre lines of their guard rings
+            anchor = tap.enlarged(-0.085, -0.085)
+        else:
+            anchor = self.cell.dbbox()
+        self.origin = anchor.p1
+        self.size = (anchor.width(), anchor.height())
+        shift = db.DVector(anchor.left, anchor.bottom)
+        strips = [shape.dbox.moved(-shift) for shape in self.cell.shapes(self.layer["met1"]).each()]
+        vertical = sorted((box for box in strips if box.height() > box.width()),
+                          key=lambda box: box.left)
+        horizontal = sorted((box for box in strips if box.height() <= box.width()),
+                            key=lambda box: box.bottom)
+        if len(vertical) == 2 and len(horizontal) == 2:
+            self.terminals = {"left": vertical[0], "right": vertical[1],
+                              "bottom": horizontal[0], "top": horizontal[1]}
+        elif len(vertical) == 2:
+            low, high = sorted(vertical, key=lambda box: box.bottom)
+            self.terminals = {"bottom": low, "top": high}
+        else:
+            self.terminals = {}
+
+    # keep the top plate and its contacts, and trim the bottom plate to the cap
+    def crop_mim(self):
+        cap = self.cell.dbbox_per_layer(self.layer["capm"])
+        for key in ("met4", "via3"):
+            shapes = self.cell.shapes(self.layer[key])
+            outside = [shape for shape in shapes.each() if not shape.dbbox().inside(cap)]
+            for shape in outside:
+                shapes.erase(shape)
+        self.cell.shapes(self.layer["met3"]).clear()
+        self.cell.shapes(self.layer["met3"]).insert(cap.enlarged(0.2, 0.2))
+
+
+class Block:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("qfg_buffer")
+        self.layer = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.label_layer = {key: self.layout.layer(*value) for key, value in LABELS.items()}
+        self.units = {}
+        self.placed = {}
+        self.metal1 = []
+        self.metal2 = []
+        self.vias = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
+        box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.top.shapes(self.layer[layer]).insert(box)
+        return box
+
+    def label(self, layer, net, x, y):
+        self.top.shapes(self.label_layer[layer]).insert(db.DText(net, x, y))
+
+    def unit(self, kind):
+        if kind not in self.units:
+            self.units[kind] = Unit(self.layout, kind)
+        return self.units[kind]
+
+    # place a unit with its anchor corner at (x, y)
+    def place(self, kind, name, x, y, nets=None):
+        nets = nets or {}
+        unit = self.unit(kind)
+        shift = db.DVector(x - unit.origin.x, y - unit.origin.y)
+        self.top.insert(db.DCellInstArray(unit.cell.cell_index(), db.DCplxTrans(shift)))
+        terminals = {side: box.moved(db.DVector(x, y)) for side, box in unit.terminals.items()}
+        placed = {"x": x, "y": y, "w": unit.size[0], "h": unit.size[1], "terminals": terminals}
+        self.placed[name] = placed
+        for side, box in terminals.items():
+            net = nets.get(side) or (nets.get("gate") if side in ("top", "bottom") else None)
+            if net:
+                self.metal1.append((net, box))
+        return placed
+
+    # place units in a row that share guard rings
+    def row(self, kind, x, y, entries):
+        width = self.unit(kind).size[0]
+        for index, (name, nets) in enumerate(entries):
+            self.place(kind, name, x + index * width, y, nets)
+            if name.startswith("dummy"):
+                self.tie_dummy(name)
+        return x + len(entries) * width
+
+    # tie a dummy's drain, source and gate to its ring in li
+    def tie_dummy(self, name):
+        self.strap(name, "left")
+        self.strap(name, "right")
+        placed = self.placed[name]
+        pad = placed["terminals"]["bottom"]
+        self.rect("li", pad.left, placed["y"] - 0.085, pad.right, pad.top - 0.03)
+
+    # tie a strip to the guard ring beside it in li
+    def strap(self, name, side):
+        placed = self.placed[name]
+        strip = placed["terminals"][side]
+        if side == "left":
+            self.rect("li", placed["x"] - 0.085, strip.bottom, strip.right, strip.top)
+        else:
+            self.rect("li", strip.left, strip.bottom, placed["x"] + placed["w"] + 0.085, strip.top)
+
+    # join a diode-connected unit's gate pad to its drain strip
+    def diode(self, name, side):
+        terminals = self.placed[name]["terminals"]
+        strip, gate = terminals[side], terminals["bottom"]
+        if side == "left":
+            x0, x1 = strip.left, max(strip.right, gate.left + 0.05)
+        else:
+            x0, x1 = min(strip.left, gate.right - 0.05), strip.right
+        self.rect("met1", x0, gate.bottom, x1, gate.top)
+        self.rect("met1", strip.left, gate.bottom, strip.right, strip.bottom + 0.1)
+
+    # grow an unused small gate pad to the minimum met1 area
+    def widen_pad(self, name, side):
+        pad = self.placed[name]["terminals"][side]
+        if side == "top":
+            self.rect("met1", pad.left, pad.bottom, pad.right, pad.top + 0.1)
+        else:
+            self.rect("met1", pad.left, pad.bottom - 0.1, pad.right, pad.top)
+
+    # tie a vertical guard-ring line to met1
+    def ring_strap(self, net, x, y0, y1):
+        box = self.rect("met1", x - 0.145, y0, x + 0.145, y1)
+        yc = y0 + 0.3
+        while yc + 0.3 <= y1:
+            self.rect("mcon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+            yc += 0.5
+        self.metal1.append((net, box))
+        return box
+
+    def track(self, net, y, x0, x1):
+        box = self.rect("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        self.metal2.append((net, box))
+        return box
+
+    def column(self, net, x, y0, y1):
+        box = self.rect("met1", x - TRACK / 2, y0, x + TRACK / 2, y1)
+        self.metal1.append((net, box))
+        return box
+
+    def jumper(self, net, x, y0, y1):
+        box = self.rect("met2", x - TRACK / 2, y0, x + TRACK / 2, y1)
+        self.metal2.append((net, box))
+        return box
+
+    def via1(self, x, y, along_x):
+        x, y = snap(x), snap(y)
+        if any(abs(x - vx) < 0.3 and abs(y - vy) < 0.3 for vx, vy in self.vias):
+            return
+        self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        if along_x:
+            self.rect("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        else:
+            self.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.rect("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.vias.append((x, y))
+
+    # stack met2 to met4 through a met3 island, for a MIM top plate
+    def island(self, x, y):
+        x, y = snap(x), snap(y)
+        self.rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect("met4", x - 0.3, y - 0.25, x + 0.3, y + 0.25)
+
+    # drop via1 wherever met2 crosses met1 of its own net
+    def stitch(self):
+        for net, upper in self.metal2:
+            for other, lower in self.metal1:
+                if other != net:
+                    continue
+                overlap = upper & lower
+                if overlap.empty() or overlap.width() < 0.15 or overlap.height() < 0.15:
+                    continue
+                along_x = lower.width() > lower.height()
+                long_side = max(overlap.width(), overlap.height())
+                count = max(1, int(long_side / 2.0))
+                for index in range(count):
+                    offset = long_side * (index + 0.5) / count
+                    if overlap.width() >= overlap.height():
+                        self.via1(overlap.left + offset, overlap.center().y, along_x)
+                    else:
+                        self.via1(overlap.center().x, overlap.bottom + offset, along_x)
+
+    # tie a met2 track to a MIM bottom plate in the gap between its units
+    def plate_vias(self, box, gap):
+        y = box.center().y
+        for x in (gap - 0.3, gap + 0.3):
+            if box.left < x - 0.3 and x + 0.3 < box.right:
+                self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+# place a MIM capacitor of two units whose plates are joined
+def mim_pair(block, name, x, y):
+    left = block.place("mim_half", name + "_0", x, y)
+    right = block.place("mim_half", name + "_1", x + left["w"] + 1.2, y)
+    block.rect("met3", x, y, right["x"] + right["w"], y + left["h"])
+    block.rect("met4", x + left["w"] - 0.5, y + 2.0, right["x"] + 0.5, y + left["h"] - 2.0)
+    return (x, y, right["x"] + right["w"], y + left["h"])
+
+
+# x of a unit's gate pad centre, where a Y riser can land without crowding its strips
+def gate_x(block, name):
+    return block.placed[name]["terminals"]["top"].center().x
+
+
+def draw(block):
+    x0 = 5.4
+    left = {"ib_vb": 0.3, "vss": 1.1, "ib_amp": 1.9, "vin": 2.7, "tail": 3.5, "y": 4.5}
+    right = {"vdd": 42.0, "vout": 42.8, "x": 43.6, "mirror": 44.4}
+
+    # compensation and coupling capacitors
+    cc = mim_pair(block, "cc", 0.0, 0.0)
+    cbat = mim_pair(block, "cbat", 0.0, cc[3] + 1.2)
+
+    # tail mirror
+    y1 = 4.0
+    tail = {"left": "tail", "right": "vss", "gate": "ib_amp"}
+    bias = {"left": "ib_amp", "right": "vss", "gate": "ib_amp"}
+    x1 = block.row("nfet_8x2", x0, y1, [
+        ("dummy_t0", {}), ("tail_0", tail), ("bias_0", bias), ("tail_1", tail),
+        ("tail_2", tail), ("bias_1", bias), ("tail_3", tail), ("dummy_t1", {})])
+    block.diode("bias_0", "left")
+    block.diode("bias_1", "left")
+    block.track("ib_amp", y1 + 0.51, left["ib_amp"] - 0.16, x1 - 2.0)
+    block.track("tail", y1 + 3.0, left["tail"] - 0.16, x1 - 2.0)
+    block.track("vss", y1 + 7.0, left["vss"] - 0.16, x1 + 0.16)
+    block.ring_strap("vss", x1, y1 + 0.3, y1 + 9.27)
+
+    # input pair in a common centroid
+    y2 = y1 + 9.57
+    plus = {"left": "x", "right": "tail", "gate": "vin"}
+    minus = {"left": "mirror", "right": "tail", "gate": "fb"}
+    fb_x = x0 + 4 * 3.43 + 3.1
+    quad = [[("dummy_a0", {}), ("in_p0", plus), ("in_n0", minus), ("dummy_a1", {})],
+            [("dummy_b0", {}), ("in_n1", minus), ("in_p1", plus), ("dummy_b1", {})]]
+    for index, entries in enumerate(quad):
+        base = y2 + index * 9.57
+        x2 = block.row("nfet_8x2", x0, base, entries)
+        block.track("fb", base + 0.51, x0 + 2.0, fb_x + 0.16)
+        block.track("x", base + 2.5, x0 + 0.3, right["x"] + 0.16 if index == 0 else 50.0)
+        block.track("mirror", base + 4.0, x0 + 0.3, right["mirror"] + 0.16)
+        block.track("tail", base + 5.5, left["tail"] - 0.16, x2 - 0.3)
+        block.track("vss", base + 6.5, left["vss"] - 0.16, x2 + 0.16)
+        block.track("vin", base + 9.06, left["vin"] - 0.16, x2 - 2.0)
+    block.ring_strap("vss", x0, y1 + 0.3, y2 + 18.84)
+    block.ring_strap("vss", x2, y2 + 0.3, y2 + 18.84)
+
+    # feedback link
+    link = block.place("res_link", "xlink", x2 + 0.8, y2 + 9.57 + 0.51 - 4.79,
+                       {"bottom": "vout", "top": "fb"})
+    block.column("fb", fb_x, y2 + 0.35, y2 + 9.57 + 0.67)
+    vout_low = link["terminals"]["bottom"].center().y
+    plate = block.track("vout", vout_low, link["terminals"]["bottom"].left, right["vout"] + 0.16)
+    block.label("met1", "fb", fb_x, y2 + 5.0)
+
+    # nulling resistor and the CC top plate
+    x_high = y2 + 9.57 + 2.5
+    zero = block.place("res_zero", "xrz", 49.0, x_high - 13.64, {"bottom": "comp", "top": "x"})
+    comp_y = zero["terminals"]["bottom"].center().y
+    comp_x = cc[2] + 1.5
+    block.island(comp_x, comp_y)
+    block.rect("met4", cc[2] - 0.6, comp_y - 0.3, comp_x + 0.3, comp_y + 0.3)
+    block.track("comp", comp_y, comp_x - 0.3, zero["terminals"]["bottom"].right + 0.1)
+    block.label("met2", "comp", comp_x + 0.5, comp_y)
+
+    # mirror load, interdigitated
+    y3 = y2 + 19.14 + 1.2
+    diode = {"left": "mirror", "right": "vdd", "gate": "mirror"}
+    copy = {"left": "x", "right": "vdd", "gate": "mirror"}
+    x3 = block.row("pfet_2x2", x0, y3, [
+        ("dummy_l0", {}), ("load_d0", diode), ("load_x0", copy), ("load_d1", diode),
+        ("load_x1", copy), ("load_x2", copy), ("load_d2", diode), ("load_x3", copy),
+        ("load_d3", diode), ("dummy_l1", {})])
+    for index in range(4):
+        block.diode(f"load_d{index}", "left")
+    block.track("mirror", y3 + 0.51, x0 + 2.0, right["mirror"] + 0.16)
+    x_load = block.track("x", y3 + 1.15, x0 + 0.3, right["x"] + 0.16)
+    block.track("vdd", y3 + 2.45, x0 - 0.16, right["vdd"] + 0.16)
+    block.ring_strap("vdd", x0, y3 + 0.3, y3 + 3.36)
+    block.ring_strap("vdd", x3, y3 + 0.3, y3 + 3.36)
+
+    # output source (Mp)
+    y4 = y3 + 3.66 + 1.0
+    source = {"left": "vdd", "right": "vout", "gate": "x"}
+    x4 = x3 - 4 * 1.93
+    block.row("pfet_3p3x0p5", x4, y4, [(f"mp_{index}", source) for index in range(4)])
+    x_gate = block.track("x", y4 + 0.51, x4 + 0.6, right["x"] + 0.16)
+    block.track("vdd", y4 + 1.6, x4 - 0.16, right["vdd"] + 0.16)
+    block.track("vout", y4 + 3.2, x4 + 0.6, right["vout"] + 0.16)
+    block.ring_strap("vdd", x4, y4 + 0.3, y4 + 4.66)
+    block.ring_strap("vdd", x3, y4 + 0.3, y4 + 4.66)
+    block.rect("nwell", x0 - 0.265, y3 - 0.265, x3 + 0.265, y4 + 4.96 + 0.265)
+
+    # output sink (Mn) with the VB unit in the middle
+    y5 = cbat[3] + 1.45
+    sink = {"left": "vss", "right": "vout", "gate": "y"}
+    entries = [(f"mn_{index}", sink) for index in range(8)]
+    entries += [("vb", {"left": "vss", "right": "ib_vb", "gate": "ib_vb"})]
+    entries += [(f"mn_{index}", sink) for index in range(8, 16)]
+    x5 = block.row("nfet_2x0p5", x0, y5, entries)
+    block.diode("vb", "right")
+    y_low = block.track("y", y5 + 0.51, left["y"] - 0.16, x5 + 0.2)
+    block.track("vss", y5 + 1.15, left["vss"] - 0.16, x5 + 0.16)
+    block.track("vout", y5 + 1.8, x0 + 0.6, right["vout"] + 0.16)
+    block.ring_strap("vss", x0, y5 + 0.3, y5 + 3.27)
+    block.ring_strap("vss", x5, y5 + 0.3, y5 + 3.27)
+    block.column("y", left["y"], y5 + 0.35, y5 + 3.22)
+
+    # Rlarge beside the sink row
+    y_high = y5 + 3.06
+    rlarge = block.place("pfet_rlarge", "xrlarge", 39.2, y_high - 1.04,
+                         {"left": "ib_vb", "right": "y", "gate": "ib_vb"})
+    block.strap("xrlarge", "left")
+    block.diode("xrlarge", "left")
+    block.widen_pad("xrlarge", "top")
+
+    # hold switch in its isolated p-well on VB
+    xc = 47.5
+    hold_y = y_high - 0.995
+    block.place("dnwell_hold", "hold_well", xc - 1.785, hold_y - 1.785)
+    hold = block.place("nfet_hold", "xhold", xc, hold_y, {"left": "y", "right": "ib_vb", "gate": "hold"})
+    block.strap("xhold", "right")
+    block.widen_pad("xhold", "bottom")
+    block.ring_strap("ib_vb", xc + hold["w"], hold_y + 0.3, hold_y + 1.69)
+    well_line = xc - 1.785 - 0.03
+    block.ring_strap("vdd", well_line, hold_y - 1.5, hold_y + 3.5)
+    block.track("vdd", y5 + 0.8, right["vdd"] - 0.16, well_line + 0.16)
+    gate = hold["terminals"]["top"].center()
+    block.jumper("hold", gate.x, gate.y - 0.16, RESERVED[1] - 0.5)
+    block.track("hold", RESERVED[1] - 0.5, gate.x - 0.16, RESERVED[2])
+    block.label("met2", "hold", RESERVED[2] - 0.2, RESERVED[1] - 0.5)
+
+    # sink row tracks that reach the switch
+    block.track("ib_vb", y5 + 2.45, left["ib_vb"] - 0.16, xc + hold["w"] + 0.16)
+    y_top = block.track("y", y_high, left["y"] - 0.16, hold["terminals"]["left"].right + 0.05)
+
+    # Cbat top plate onto Y
+    # The island sits on the Y track between two gate vias, 1.2 um clear of
+    # the bottom plate as capm.2b asks.
+    island_x = x0 + 2 * 1.93
+    block.island(island_x, y_low.center().y)
+    block.rect("met4", island_x - 0.3, cbat[3] - 0.6, island_x + 0.3, y_low.center().y + 0.25)
+
+    # restoring pair in its own n-well (restore_tail)
+    y6 = y5 + 3.57 + 1.43
+    xb = 1.0
+    pair_y = y6 + 0.31
+    block.place("pfet_4x16", "xrestore_y", xb, pair_y,
+                {"left": "restore_tail", "right": "y", "gate": "y"})
+    block.place("pfet_4x16", "xrestore_ref", xb, pair_y + 5.66,
+                {"left": "restore_tail", "right": "restore_mirror", "gate": "ib_vb"})
+    block.strap("xrestore_y", "left")
+    block.strap("xrestore_ref", "left")
+    block.diode("xrestore_y", "right")
+    pad = block.placed["xrestore_y"]["terminals"]["bottom"]
+    block.column("y", gate_x(block, "mn_2"), y_high - 0.06, pad.top)
+    pair_ring = xb + 17.43
+    tail_y = y6 + 13.2 + 2.66 + 1.33
+    block.ring_strap("restore_tail", pair_ring, pair_y + 0.3, pair_y + 11.02)
+    block.column("restore_tail", pair_ring, pair_y + 10.8, tail_y + 0.16)
+
+    # restoring mirror and bias sink
+    xa = 20.0
+    stack = [("nfet_0p84x20", "xrestore_out_0", {"left": "y", "right": "restore_out", "gate": "restore_mirror"}),
+             ("nfet_0p84x20", "xrestore_out_1", {"left": "vss", "right": "restore_out", "gate": "restore_mirror"}),
+             ("nfet_0p84x20", "xrestore_diode_1", {"left": "vss", "right": "restore_diode", "gate": "restore_mirror"}),
+             ("nfet_0p84x20", "xrestore_diode_0", {"left": "restore_mirror", "right": "restore_diode", "gate": "restore_mirror"}),
+             ("nfet_0p42x20", "xrestore_sink", {"left": "vss", "right": "restore_bias", "gate": "ib_vb"})]
+    level = y6
+    for kind, name, nets in stack:
+        placed = block.place(kind, name, xa, level, nets)
+        if nets["left"] == "vss":
+            block.strap(name, "left")
+        level += placed["h"]
+    block.diode("xrestore_diode_0", "left")
+    terms = {name: block.placed[name]["terminals"] for _, name, _ in stack}
+    strip_x = terms["xrestore_out_0"]["right"].center().x
+    block.jumper("restore_out", strip_x, terms["xrestore_out_0"]["right"].center().y - 0.16,
+                 terms["xrestore_out_1"]["right"].center().y + 0.16)
+    block.jumper("restore_diode", strip_x, terms["xrestore_diode_1"]["right"].center().y - 0.16,
+                 terms["xrestore_diode_0"]["right"].center().y + 0.16)
+    block.jumper("restore_mirror", 30.7, terms["xrestore_out_0"]["bottom"].center().y - 0.16,
+                 terms["xrestore_diode_0"]["top"].center().y + 0.16)
+    mirror_y = terms["xrestore_diode_0"]["left"].center().y
+    block.track("restore_mirror", mirror_y, block.placed["xrestore_ref"]["terminals"]["right"].left - 0.05, 30.86)
+    out_y = terms["xrestore_out_0"]["left"].center().y
+    out_x = gate_x(block, "mn_7")
+    block.track("y", out_y, out_x - 0.16, terms["xrestore_out_0"]["left"].right + 0.05)
+    block.column("y", out_x, y_high - 0.06, out_y + 0.16)
+    block.track("ib_vb", terms["xrestore_sink"]["top"].center().y, left["ib_vb"] - 0.16, 31.0)
+    stack_ring = xa + 21.43
+    vss_bus = y5 + 3.57 + 0.73
+    block.ring_strap("vss", stack_ring, y6 + 0.3, level - 0.3)
+    block.column("vss", stack_ring, vss_bus - 0.16, y6 + 0.5)
+    block.track("vss", vss_bus, left["vss"] - 0.16, stack_ring + 0.16)
+
+    # restoring bias and tail sources
+    level = y6 + 13.2
+    tiers = [("xrestore_bias", {"left": "vdd", "right": "restore_bias", "gate": "restore_bias"}),
+             ("xrestore_tail_0", {"left": "restore_tail", "right": "vdd", "gate": "restore_bias"}),
+             ("xrestore_tail_1", {"left": "restore_tail", "right": "vdd", "gate": "restore_bias"})]
+    for name, nets in tiers:
+        block.place("pfet_1x20", name, xa, level, nets)
+        block.strap(name, "left" if nets["left"] == "vdd" else "right")
+        level += 2.66
+    block.diode("xrestore_bias", "right")
+    upper = {name: block.placed[name]["terminals"] for name, _ in tiers}
+    block.jumper("restore_bias", strip_x, terms["xrestore_sink"]["right"].center().y - 0.16,
+                 upper["xrestore_bias"]["right"].center().y + 0.16)
+    block.jumper("restore_bias", 30.7, upper["xrestore_bias"]["bottom"].center().y - 0.16,
+                 upper["xrestore_tail_1"]["top"].center().y + 0.16)
+    tail_x = upper["xrestore_tail_0"]["left"].center().x
+    block.jumper("restore_tail", tail_x, tail_y - 0.16, upper["xrestore_tail_1"]["left"].center().y + 0.16)
+    block.track("restore_tail", tail_y, pair_ring - 0.16, tail_x + 0.16)
+    block.ring_strap("vdd", stack_ring, y6 + 13.5, level - 0.3)
+    block.track("vdd", level - 1.0, stack_ring - 0.16, right["vdd"] + 0.16)
+    block.rect("nwell", xa - 0.265, y6 + 13.2 - 0.265, stack_ring + 0.265, level + 0.265)
+
+    # channel columns
+    ports = {"ib_vb": (0.5, terms["xrestore_sink"]["top"].center().y + 0.16),
+             "vss": (0.5, vss_bus + 0.16), "ib_amp": (0.5, y1 + 0.67),
+             "vin": (0.5, y2 + 9.57 + 9.22)}
+    for net, (bottom, top) in ports.items():
+        block.column(net, left[net], bottom, top)
+        block.label("met1", net, left[net], bottom + 0.2)
+    block.column("tail", left["tail"], y1 + 2.84, y2 + 9.57 + 5.66)
+    block.label("met1", "tail", left["tail"], y1 + 4.0)
+    block.label("met1", "y", left["y"], y5 + 1.5)
+    block.column("vdd", right["vdd"], y3 + 0.3, level - 0.84)
+    block.label("met1", "vdd", right["vdd"], level - 1.2)
+    block.column("vout", right["vout"], vout_low - 0.16, y5 + 1.96)
+    block.label("met1", "vout", right["vout"], vout_low + 0.5)
+    block.column("x", right["x"], y2 + 2.34, y4 + 0.67)
+    block.label("met1", "x", right["x"], y2 + 3.0)
+    block.column("mirror", right["mirror"], y2 + 3.84, y3 + 0.67)
+    block.label("met1", "mirror", right["mirror"], y2 + 5.0)
+
+    block.stitch()
+
+    # bottom plates, where no capm lies over the via2
+    gap = (cc[0] + cc[2]) / 2
+    for net, box in block.metal2:
+        if net == "x" and box.bottom > cbat[1] + 0.2 and box.top < cbat[3] - 0.2:
+            block.plate_vias(box, gap)
+    block.plate_vias(plate, gap)
+
+
+def main():
+    generate_units()
+    block = Block()
+    draw(block)
+    os.makedirs(OUT, exist_ok=True)
+    path = os.path.join(OUT, "qfg_buffer.gds")
+    block.layout.write(path)
+    print(f"qfg_buffer: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
