@@ -24,7 +24,8 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 # GDS and the values are gencell arguments.
 UNITS = {
     "nfet_8x2": "nfet_01v8_lvt w 8 l 2 guard 1",
-    "nfet_2x0p5": "nfet_01v8_lvt w 2 l 0.5 guard 1",
+    # Gates on Y get a contact on one side only, to keep Y small.
+    "nfet_2x0p5": "nfet_01v8_lvt w 2 l 0.5 botc 0 guard 1",
     "pfet_2x2": "pfet_01v8_lvt w 2 l 2 guard 1",
     "pfet_3p3x0p5": "pfet_01v8_lvt w 3.3 l 0.5 guard 1",
     "pfet_rlarge": "pfet_01v8 w 0.42 l 0.15 guard 1",
@@ -32,7 +33,7 @@ UNITS = {
     "nfet_0p42x20": "nfet_01v8_lvt w 0.42 l 20 guard 1",
     "nfet_0p84x20": "nfet_01v8_lvt w 0.84 l 20 guard 1",
     "pfet_1x20": "pfet_01v8_lvt w 1 l 20 guard 1",
-    "pfet_4x16": "pfet_01v8_lvt w 4 l 16 guard 1",
+    "pfet_4x16": "pfet_01v8_lvt w 4 l 16 topc 0 guard 1",
     # The generator's lmin of 1.65 um is lowered to draw the one-um link.
     "res_link": "res_generic_po w 0.5 l 1 lmin 1 guard 1",
     "res_zero": "res_high_po_0p35 l 10 guard 1",
@@ -122,9 +123,11 @@ class Unit:
                           key=lambda box: box.left)
         horizontal = sorted((box for box in strips if box.height() <= box.width()),
                             key=lambda box: box.bottom)
-        if len(vertical) == 2 and len(horizontal) == 2:
-            self.terminals = {"left": vertical[0], "right": vertical[1],
-                              "bottom": horizontal[0], "top": horizontal[1]}
+        if len(vertical) == 2 and horizontal:
+            self.terminals = {"left": vertical[0], "right": vertical[1]}
+            for pad in horizontal:
+                side = "bottom" if pad.center().y < vertical[0].center().y else "top"
+                self.terminals[side] = pad
         elif len(vertical) == 2:
             low, high = sorted(vertical, key=lambda box: box.bottom)
             self.terminals = {"bottom": low, "top": high}
@@ -212,15 +215,18 @@ class Block:
             self.rect("li", strip.left, strip.bottom, placed["x"] + placed["w"] + 0.085, strip.top)
 
     # join a diode-connected unit's gate pad to its drain strip
-    def diode(self, name, side):
+    def diode(self, name, side, pad="bottom"):
         terminals = self.placed[name]["terminals"]
-        strip, gate = terminals[side], terminals["bottom"]
+        strip, gate = terminals[side], terminals[pad]
         if side == "left":
             x0, x1 = strip.left, max(strip.right, gate.left + 0.05)
         else:
             x0, x1 = min(strip.left, gate.right - 0.05), strip.right
         self.rect("met1", x0, gate.bottom, x1, gate.top)
-        self.rect("met1", strip.left, gate.bottom, strip.right, strip.bottom + 0.1)
+        if pad == "bottom":
+            self.rect("met1", strip.left, gate.bottom, strip.right, strip.bottom + 0.1)
+        else:
+            self.rect("met1", strip.left, strip.top - 0.1, strip.right, gate.top)
 
     # grow an unused small gate pad to the minimum met1 area
     def widen_pad(self, name, side):
@@ -318,7 +324,7 @@ def gate_x(block, name):
 
 def draw(block):
     x0 = 5.4
-    left = {"ib_vb": 0.3, "vss": 1.1, "ib_amp": 1.9, "vin": 2.7, "tail": 3.5, "y": 4.5}
+    left = {"ib_vb": 0.3, "vss": 1.1, "ib_amp": 1.9, "vin": 2.7, "tail": 3.5}
     right = {"vdd": 42.0, "vout": 42.8, "x": 43.6, "mirror": 44.4}
 
     # compensation and coupling capacitors
@@ -411,21 +417,23 @@ def draw(block):
     entries += [("vb", {"left": "vss", "right": "ib_vb", "gate": "ib_vb"})]
     entries += [(f"mn_{index}", sink) for index in range(8, 16)]
     x5 = block.row("nfet_2x0p5", x0, y5, entries)
-    block.diode("vb", "right")
-    y_low = block.track("y", y5 + 0.51, left["y"] - 0.16, x5 + 0.2)
-    block.track("vss", y5 + 1.15, left["vss"] - 0.16, x5 + 0.16)
-    block.track("vout", y5 + 1.8, x0 + 0.6, right["vout"] + 0.16)
-    block.ring_strap("vss", x0, y5 + 0.3, y5 + 3.27)
-    block.ring_strap("vss", x5, y5 + 0.3, y5 + 3.27)
-    block.column("y", left["y"], y5 + 0.35, y5 + 3.22)
+    block.diode("vb", "right", "top")
+    y_high = block.placed["mn_0"]["terminals"]["top"].center().y
+    row_top = y5 + block.placed["mn_0"]["h"]
+    block.track("vss", y5 + 0.8, left["vss"] - 0.16, x5 + 0.16)
+    vb_track = y5 + 1.45
+    block.track("vout", y5 + 2.1, x0 + 0.6, right["vout"] + 0.16)
+    block.ring_strap("vss", x0, y5 + 0.3, row_top - 0.3)
+    block.ring_strap("vss", x5, y5 + 0.3, row_top - 0.3)
 
     # Rlarge beside the sink row
-    y_high = y5 + 3.06
     rlarge = block.place("pfet_rlarge", "xrlarge", 39.2, y_high - 1.04,
                          {"left": "ib_vb", "right": "y", "gate": "ib_vb"})
     block.strap("xrlarge", "left")
     block.diode("xrlarge", "left")
     block.widen_pad("xrlarge", "top")
+    block.ring_strap("ib_vb", rlarge["x"], rlarge["y"] + 0.3, rlarge["y"] + rlarge["h"] - 0.3)
+    block.column("ib_vb", rlarge["x"], vb_track - 0.16, rlarge["y"] + 0.5)
 
     # hold switch in its isolated p-well on VB
     xc = 47.5
@@ -434,33 +442,37 @@ def draw(block):
     hold = block.place("nfet_hold", "xhold", xc, hold_y, {"left": "y", "right": "ib_vb", "gate": "hold"})
     block.strap("xhold", "right")
     block.widen_pad("xhold", "bottom")
-    block.ring_strap("ib_vb", xc + hold["w"], hold_y + 0.3, hold_y + 1.69)
+    hold_ring = xc + hold["w"]
+    block.ring_strap("ib_vb", hold_ring, hold_y + 0.3, hold_y + 1.69)
+    block.column("ib_vb", hold_ring, vb_track - 0.16, hold_y + 0.5)
     well_line = xc - 1.785 - 0.03
     block.ring_strap("vdd", well_line, hold_y - 1.5, hold_y + 3.5)
-    block.track("vdd", y5 + 0.8, right["vdd"] - 0.16, well_line + 0.16)
+    block.track("vdd", y5 - 0.4, right["vdd"] - 0.16, well_line + 0.16)
     gate = hold["terminals"]["top"].center()
     block.jumper("hold", gate.x, gate.y - 0.16, RESERVED[1] - 0.5)
     block.track("hold", RESERVED[1] - 0.5, gate.x - 0.16, RESERVED[2])
     block.label("met2", "hold", RESERVED[2] - 0.2, RESERVED[1] - 0.5)
 
     # sink row tracks that reach the switch
-    block.track("ib_vb", y5 + 2.45, left["ib_vb"] - 0.16, xc + hold["w"] + 0.16)
-    y_top = block.track("y", y_high, left["y"] - 0.16, hold["terminals"]["left"].right + 0.05)
+    block.track("ib_vb", vb_track, left["ib_vb"] - 0.16, hold_ring + 0.16)
+    y_top = block.track("y", y_high, x0 + 0.6, hold["terminals"]["left"].right + 0.05)
+    block.label("met2", "y", x0 + 1.0, y_high)
 
     # Cbat top plate onto Y
-    # The island sits on the Y track between two gate vias, 1.2 um clear of
-    # the bottom plate as capm.2b asks.
+    # The island sits on the Y track between two gate vias, clear of the
+    # bottom plate by the 1.2 um that capm.2b asks.
     island_x = x0 + 2 * 1.93
-    block.island(island_x, y_low.center().y)
-    block.rect("met4", island_x - 0.3, cbat[3] - 0.6, island_x + 0.3, y_low.center().y + 0.25)
+    block.island(island_x, y_high)
+    block.rect("met4", island_x - 0.3, cbat[3] - 0.6, island_x + 0.3, y_high + 0.25)
 
     # restoring pair in its own n-well (restore_tail)
-    y6 = y5 + 3.57 + 1.43
+    y6 = row_top + 1.75
     xb = 1.0
     pair_y = y6 + 0.31
     block.place("pfet_4x16", "xrestore_y", xb, pair_y,
                 {"left": "restore_tail", "right": "y", "gate": "y"})
-    block.place("pfet_4x16", "xrestore_ref", xb, pair_y + 5.66,
+    pair_h = block.unit("pfet_4x16").size[1]
+    block.place("pfet_4x16", "xrestore_ref", xb, pair_y + pair_h,
                 {"left": "restore_tail", "right": "restore_mirror", "gate": "ib_vb"})
     block.strap("xrestore_y", "left")
     block.strap("xrestore_ref", "left")
@@ -469,8 +481,10 @@ def draw(block):
     block.column("y", gate_x(block, "mn_2"), y_high - 0.06, pad.top)
     pair_ring = xb + 17.43
     tail_y = y6 + 13.2 + 2.66 + 1.33
-    block.ring_strap("restore_tail", pair_ring, pair_y + 0.3, pair_y + 11.02)
-    block.column("restore_tail", pair_ring, pair_y + 10.8, tail_y + 0.16)
+    block.ring_strap("restore_tail", pair_ring, pair_y + 0.3, pair_y + 2 * pair_h - 0.3)
+    block.column("restore_tail", pair_ring, pair_y + 2 * pair_h - 0.5, tail_y + 0.16)
+    reference = block.placed["xrestore_ref"]["terminals"]["bottom"]
+    block.track("ib_vb", reference.center().y, left["ib_vb"] - 0.16, reference.left + 1.0)
 
     # restoring mirror and bias sink
     xa = 20.0
@@ -502,7 +516,7 @@ def draw(block):
     block.column("y", out_x, y_high - 0.06, out_y + 0.16)
     block.track("ib_vb", terms["xrestore_sink"]["top"].center().y, left["ib_vb"] - 0.16, 31.0)
     stack_ring = xa + 21.43
-    vss_bus = y5 + 3.57 + 0.73
+    vss_bus = y5 + 4.0
     block.ring_strap("vss", stack_ring, y6 + 0.3, level - 0.3)
     block.column("vss", stack_ring, vss_bus - 0.16, y6 + 0.5)
     block.track("vss", vss_bus, left["vss"] - 0.16, stack_ring + 0.16)
@@ -538,10 +552,9 @@ def draw(block):
         block.label("met1", net, left[net], bottom + 0.2)
     block.column("tail", left["tail"], y1 + 2.84, y2 + 9.57 + 5.66)
     block.label("met1", "tail", left["tail"], y1 + 4.0)
-    block.label("met1", "y", left["y"], y5 + 1.5)
     block.column("vdd", right["vdd"], y3 + 0.3, level - 0.84)
     block.label("met1", "vdd", right["vdd"], level - 1.2)
-    block.column("vout", right["vout"], vout_low - 0.16, y5 + 1.96)
+    block.column("vout", right["vout"], vout_low - 0.16, y5 + 2.26)
     block.label("met1", "vout", right["vout"], vout_low + 0.5)
     block.column("x", right["x"], y2 + 2.34, y4 + 0.67)
     block.label("met1", "x", right["x"], y2 + 3.0)
