@@ -34,6 +34,11 @@ icurr_10 0 out_10 dc 0 ac 0
 ivolt_32 out_32 xdut_32.fb dc 0 ac 1
 icurr_32 0 out_32 dc 0 ac 0
 
+* inject into Y
+* A third run drives Y alone, so that the admittances from Y to X and from Y
+* to the fixed nodes can be told apart by node voltages, after extraction too.
+iy_32 0 xdut_32.y dc 0 ac 0
+
 .control
 op
 let load_10_pf = @c.xload_10.xc.c1[c] * 1e12
@@ -43,12 +48,16 @@ echo "load_32_pf = $&load_32_pf"
 let y_offset = (v(xdut_32.y) - v(ib_vb_32)) * 1000
 echo "y_offset_mv = $&y_offset"
 
-* inject voltage, then current
+* inject voltage, then current, then into Y
 ac dec 40 10 1g
 alter ivolt_10 acmag=0
 alter ivolt_32 acmag=0
 alter icurr_10 acmag=1
 alter icurr_32 acmag=1
+ac dec 40 10 1g
+alter icurr_10 acmag=0
+alter icurr_32 acmag=0
+alter iy_32 acmag=1
 ac dec 40 10 1g
 
 * read the link resistance
@@ -85,12 +94,30 @@ echo "ugf_mhz = $&ugf"
 
 * measure Cbat coupling
 let coupling = abs(ac1.v(xdut_32.y) / ac1.v(xdut_32.x))
-meas ac alpha find coupling at=1meg
+meas ac coupling_1meg find coupling at=1meg
+echo "alpha = $&coupling_1meg"
+
+* solve for the capacitance on Y
+* With no current into Y, Ycbat (vy1 - vx1) + Yy vy1 = 0, and with 1 A into Y,
+* Ycbat (vy3 - vx3) + Yy vy3 = 1. Yy holds every capacitance from Y to the
+* nodes that stay still.
+let vx1 = ac1.v(xdut_32.x)
+let vy1 = ac1.v(xdut_32.y)
+let vx3 = ac3.v(xdut_32.x)
+let vy3 = ac3.v(xdut_32.y)
+let ycbat = 1 / ((vy3 - vx3) + vy3 * (vx1 - vy1) / vy1)
+let yy = ycbat * (vx1 - vy1) / vy1
+let cy = imag(yy) / (2 * pi * frequency) * 1e15
+let cbat = imag(ycbat) / (2 * pi * frequency) * 1e15
+meas ac cy_1meg find cy at=1meg
+meas ac cbat_1meg find cbat at=1meg
+echo "cy_ff = $&cy_1meg"
+echo "cbat_ff = $&cbat_1meg"
 
 * lower gmin
 option gmin=1e-15
 op
-let y_shift = abs(op2.v(xdut_32.y) - op1.v(xdut_32.y)) * 1000
+let y_shift = abs(v(xdut_32.y) - op1.v(xdut_32.y)) * 1000
 echo "y_gmin_shift_mv = $&y_shift"
 .endc
 .end
