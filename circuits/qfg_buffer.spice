@@ -120,19 +120,4 @@ xrestore_out_1 restore_out restore_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=
 xrz x comp vss sky130_fd_pr__res_high_po_0p35 l=10
 xcc comp vout sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* estimated wire load
-cw_x x vss 20f
-* estimated wire load, with the restoring pair on Y
-cw_y y vss 10f
-* estimated wire load
-cw_restore_mirror restore_mirror vss 5f
-* estimated wire load
-cw_mirror mirror vss 10f
-* estimated wire load
-cw_fb fb vss 10f
-* estimated wire load, Cbat bottom plate
-cw_cbat x vss 0.2p
-* estimated wire load, CC bottom plate
-cw_cc vout vss 0.2p
-
 .ends qfg_buffer
