@@ -1,6 +1,4 @@
 # Layout plot
-#
-# Run with: klayout -zz -r scripts/plot_layout.py -rd gds=IN.gds -rd png=OUT.png
 
 import os
 
@@ -33,8 +31,7 @@ for name, layer, datatype, colour in LAYERS:
     props.name = name
     props.fill_color = int(colour[1:], 16)
     props.frame_color = int(colour[1:], 16)
-    props.dither_pattern = 1 if name in ("met3", "met4", "capm", "nwell", "dnwell") else 0
-    props.transparent = name in ("met3", "met4", "capm")
+    props.dither_pattern = {"met3": 5, "nwell": 5, "dnwell": 5, "capm": 1, "met4": 1}.get(name, 0)
     view.insert_layer(view.end_layers(), props)
 
 # write the picture
