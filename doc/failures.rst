@@ -54,6 +54,33 @@ Restoring mirror in triode at ff_hot
 Well diode stalled the transient
    The hold switch's p-well to deep n-well junction was first modelled with the kit's pw2dn parasitic diode. ngspice warned "IKR too small" and took 5 minutes for 0.3 us of the slew run. The junction is reverse-biased and carries nothing, so it is described in a comment and not simulated.
 
+Buffer layout
+-------------
+
+MIM top-plate contact too close to the bottom plate
+   The first layout brought each top plate down through a met3 island 0.4 um beyond the bottom plate. The kit's KLayout deck asks for 1.2 um between a bottom plate and any other met3 (capm.2b). The Cbat island now sits on the Y track above the sink row, and the CC island 1.5 um right of CC.
+
+Bottom-plate vias under the capacitor
+   Magic's full rules refuse a via2 within 0.1 um of capm (capm.8), which the KLayout deck does not check. The via2s that tie X to Cbat and vout to CC now sit in the 1.2 um gap between the two units of each capacitor, where no capm lies.
+
+Guard rings of different generators shared
+   The link resistor first shared a guard-ring side with the input pair. The two generators space their ring contacts differently, and the overlapped side failed licon.2. The resistor now has its own ring 0.8 um away.
+
+Off-grid vias
+   Vias centred on the middle of a strip or an overlap fell between the 5 nm grid points. Every coordinate is now snapped to 5 nm before it is drawn.
+
+Notch between a diode strap and a via pad
+   On the 0.84 um strips of the restoring mirror, the met1 that joins the gate pad to the drain left a 0.06 um notch under the via pad (m1.2). The strap is now only as high as the gate pad beside the strip.
+
+Small gate pads under the minimum area
+   The unused gate pad of each 0.42/0.15 device (Rlarge and the hold switch) is 0.067 um2 of met1, under the 0.083 um2 that m1.6 asks. Each such pad is grown by 0.1 um.
+
+Wiring on Y lowered alpha
+   The first cut had two Y tracks along the sink row, gate contacts on both ends of every device on Y, and ib_vb on the track next to Y. Extraction then gave 206 fF on Y at tt against 169 fF in the schematic, and alpha fell from 0.921 to 0.910. One Y track, gate contacts on one side and vout beside Y give 199 fF and alpha of 0.912. All four pairs of figures are from ``signoff sim`` runs of buffer_loop at tt.
+
+Schematic fault no longer caught
+   Once klorefbuffer.toml gives the buffer its layout, every bench simulates the extraction, and the Cbat fault planted in the schematic left every figure unchanged. That fault now belongs to qfg_buffer.toml, where LVS compares the schematic with the layout.
+
 Benches
 -------
 
@@ -65,3 +92,6 @@ Record ended inside a dump
 
 Noise source without an AC value
    ngspice aborts .noise when the named input source has no AC value. The supply source in the noise bench now has ``ac 1``.
+
+Plot names shift with the number of analyses
+   buffer_loop read its gmin operating point as op2. A third .ac run renamed that plot op3, and the figure vanished. The bench now reads the current plot.
