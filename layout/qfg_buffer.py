@@ -38,7 +38,7 @@ UNITS = {
     "res_link": "res_generic_po w 0.5 l 1 lmin 1 guard 1",
     "res_zero": "res_high_po_0p35 l 10 guard 1",
     # Cbat and CC are 31.5 um squares, over the generator's 30 um side limit,
-    # so each is drawn as two units of the same total area.
+    # so each is drawn as two units of nearly the same total area.
     "mim_half": "cap_mim_m3_1 w 22.275 l 22.275",
 }
 # isolated p-well for the hold switch, drawn by Magic's deep n-well tool
@@ -49,7 +49,8 @@ GRID = 0.005
 
 # Free area kept for a later group of small devices next to the hold switch
 # and the restoring circuit. The block may grow to the right and upwards
-# from it without moving anything else.
+# from it without moving anything else. An n-well placed there must stay
+# 4.5 um from the hold switch's deep n-well, whose top edge is near y = 53.9.
 RESERVED = (42.6, 55.3, 51.3, 74.5)
 
 
@@ -393,7 +394,7 @@ def draw(block):
     for index in range(4):
         block.diode(f"load_d{index}", "left")
     block.track("mirror", y3 + 0.51, x0 + 2.0, right["mirror"] + 0.16)
-    x_load = block.track("x", y3 + 1.15, x0 + 0.3, right["x"] + 0.16)
+    block.track("x", y3 + 1.15, x0 + 0.3, right["x"] + 0.16)
     block.track("vdd", y3 + 2.45, x0 - 0.16, right["vdd"] + 0.16)
     block.ring_strap("vdd", x0, y3 + 0.3, y3 + 3.36)
     block.ring_strap("vdd", x3, y3 + 0.3, y3 + 3.36)
@@ -403,7 +404,7 @@ def draw(block):
     source = {"left": "vdd", "right": "vout", "gate": "x"}
     x4 = x3 - 4 * 1.93
     block.row("pfet_3p3x0p5", x4, y4, [(f"mp_{index}", source) for index in range(4)])
-    x_gate = block.track("x", y4 + 0.51, x4 + 0.6, right["x"] + 0.16)
+    block.track("x", y4 + 0.51, x4 + 0.6, right["x"] + 0.16)
     block.track("vdd", y4 + 1.6, x4 - 0.16, right["vdd"] + 0.16)
     block.track("vout", y4 + 3.2, x4 + 0.6, right["vout"] + 0.16)
     block.ring_strap("vdd", x4, y4 + 0.3, y4 + 4.66)
@@ -448,6 +449,8 @@ def draw(block):
     well_line = xc - 1.785 - 0.03
     block.ring_strap("vdd", well_line, hold_y - 1.5, hold_y + 3.5)
     block.track("vdd", y5 - 0.4, right["vdd"] - 0.16, well_line + 0.16)
+
+    # hold input, straight from the block edge to the switch gate
     gate = hold["terminals"]["top"].center()
     block.jumper("hold", gate.x, gate.y - 0.16, RESERVED[1] - 0.5)
     block.track("hold", RESERVED[1] - 0.5, gate.x - 0.16, RESERVED[2])
@@ -455,7 +458,7 @@ def draw(block):
 
     # sink row tracks that reach the switch
     block.track("ib_vb", vb_track, left["ib_vb"] - 0.16, hold_ring + 0.16)
-    y_top = block.track("y", y_high, x0 + 0.6, hold["terminals"]["left"].right + 0.05)
+    block.track("y", y_high, x0 + 0.6, hold["terminals"]["left"].right + 0.05)
     block.label("met2", "y", x0 + 1.0, y_high)
 
     # Cbat top plate onto Y
