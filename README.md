@@ -17,7 +17,7 @@ The buffer's output stage is what sets the design apart. A class A Miller buffer
 
 ## Results
 
-The figures come from one CI run (`bash .ci/run` on a fresh clone, 2026-12-25, commit 7b53e34), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. Every figure is a schematic figure: no block is drawn yet.
+The figures come from one CI run (`bash .ci/run` on a fresh clone, 2026-12-25, commit 7b53e34), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. That run predates the buffer's layout, so every figure in it is a schematic figure.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The project adds rows of its own for cases found when the plan was reviewed (doc
 | Pin error after a step from 1.62 to 1.98 V | at most 1 mV | 0.053 mV | tt | schematic |
 | Supply power after that step | at most 300 uW | 263.4 uW | tt | schematic |
 
-Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the trim-search logic with its bench, reset test and OpenROAD flow, the buffer's layout, and three of the four planted faults. The stretch rows for supply rejection and noise are missed, as the tables show.
+Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the trim-search logic with its bench, reset test and OpenROAD flow, the planted circuit fault that moves a figure of the model, and the planted logic fault. The stretch rows for supply rejection and noise are missed, as the tables show.
 
 ## Ports
 
@@ -80,6 +80,40 @@ At power-up the timer holds Y on VB and bypasses the bandgap's filter, so the bu
 
 Once hold is released, Cbat holds the voltage between X and Y, so a slow supply move would take gate drive from both output devices. A pfet pair on a 0.1 uA tail compares Y with VB and drives Y back with a time constant near 10 us. Its current is too small to move Y noticeably during a slew or a kick, so the class AB boost is kept.
 
+## Layout
+
+The buffer is the only drawn block. layout/qfg_buffer.py has Magic's device generators write each unit device into build/gds/units, then places the units with klayout.db and joins them with straight met1 columns and met2 tracks into build/gds/qfg_buffer.gds. `make layout` builds it, and `make all` includes that step. `make layout-plot` redraws doc/img/qfg_buffer_layout.png from the GDS.
+
+![Buffer layout](doc/img/qfg_buffer_layout.png)
+
+The block is 51.3 um wide and 74.5 um tall. CC and Cbat fill the lower 46.6 um, CC below Cbat, and each is two 22.28 um MIM units side by side with joined plates. Under CC lie the tail mirror and the first row of the input pair. Under Cbat lie the second input row, the mirror load and Mp. Both capacitors face the devices with their bottom plates, so the wiring under them loads X and vout rather than Y and comp. The sink row sits just above Cbat, with the Y track along its gates and the Cbat top-plate contact on that track. Rlarge and the hold switch sit on the same track at the right end of the row, and the restoring circuit is above the row. The area from x = 42.6 to 51.3 um and y = 55.3 to 74.5 um is kept free for a later group of devices next to the hold switch, and the block can grow to the right or upwards from it. Any n-well placed there must keep 4.5 um from the hold switch's deep n-well. The bias, input and ground nets enter in met1 columns on the left, and vdd and vout on the right.
+
+| Group | Arrangement |
+|---|---|
+| Input pair | two rows of four 8/2 units in a common centroid (dummy, P, N, dummy over dummy, N, P, dummy), dummies tied to vss |
+| Tail mirror | tail and ib_amp diode units as T B T T B T, with a dummy at each end |
+| Mirror load | diode and output units as D X D X X D X D, with a dummy at each end, in one n-well with Mp |
+| Mn and VB | one row of 17 units with the VB unit in the middle |
+| Hold switch | its own p-well on ib_vb, in a deep n-well whose ring is on vdd |
+| Restoring pair | its own n-well on restore_tail |
+| Feedback link | res_generic_po w = 0.5 um, l = 1 um, between vout and fb |
+| Cbat, CC | Cbat's bottom plate on X and top plate on Y, CC's bottom plate on vout and top plate on comp |
+
+Every port and the inner nets x, y, fb, tail, mirror and comp are labelled in the top cell. Magic's rules and the kit's KLayout deck find no violation, netgen matches 55 devices and 7 ports, and the falling slew of the extracted buffer is 3.07 V/us at worst (ss_cold), all from `signoff run signoff/qfg_buffer.toml` on commit 4bd2fbf, which ended in SIGNOFF PASS. The extracted buffer gave these figures in `signoff sim signoff/klorefbuffer.toml BENCH --corner CORNER` runs on the same commit, outside CI.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| Rising slew | 4.05 V/us | 2.92 V/us |
+| Falling slew | 4.71 V/us | 3.07 V/us |
+| Settling after the kick | 118 ns | 148 ns |
+| Phase margin, 10 pF | 92.1 deg | 100.2 deg |
+| Phase margin, 32 pF | 71.8 deg | 77.6 deg |
+| Unity-gain frequency, 32 pF | 7.50 MHz | 6.34 MHz |
+| alpha | 0.912 | 0.924 |
+| Capacitance on Y | 199 fF | 191 fF |
+
+A `signoff sim` run of the same loop bench on the schematic, before its estimated wire loads were removed, gave alpha of 0.921 and 169 fF on Y at tt. Magic's extraction counts the met4 plate over each MIM capacitor a second time, as met4 to met3 overlap, which adds 88 fF across Cbat and 88 fF across CC. In the figures above this raises alpha a little and adds about 4% to CC.
+
 ## Tools
 
 You need these on the machine:
@@ -89,7 +123,8 @@ You need these on the machine:
 | signoff | the project's tested sign-off command; `signoff help` describes it |
 | ngspice 45 | every bench |
 | Python 3 with numpy, pytest and matplotlib | measurement scripts, tests and plots (requirements.txt) |
-| SKY130 PDK under $PDK_ROOT | device models |
+| SKY130 PDK under $PDK_ROOT | device models, Magic's device generators and rule decks |
+| Magic, netgen and KLayout with its Python module ($PYTHON_EXE) | the buffer's layout, its DRC, LVS and extraction |
 
 signoff runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -113,7 +148,7 @@ Every bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized 
 |---|---|---|
 | buffer_slew | buffer, 0.75 to 1.05 V steps into 32 pF | slew_rise_v_us, slew_fall_v_us, sink_limit_v_us, tail_vds_mv |
 | buffer_kick | buffer, 30 pF and the kick load, five kicks | settle_ns |
-| buffer_loop | buffer loop gain at 10 pF and 32 pF | pm_10p_deg, pm_32p_deg, ugf_mhz, y_offset_mv, y_gmin_shift_mv |
+| buffer_loop | buffer loop gain at 10 pF and 32 pF, and a current into Y | pm_10p_deg, pm_32p_deg, ugf_mhz, alpha, cy_ff, cbat_ff, y_offset_mv, y_gmin_shift_mv |
 | buffer_offset | buffer over 30 mismatch samples | offset_mv |
 | bandgap_tc | bandgap over -40 to 125 C at mid code | tc_ppm_c, vbg_v, OTA headroom at both ends |
 | bandgap_loop | bandgap OTA loop gain | pm_deg |
