@@ -50,7 +50,7 @@ GRID = 0.005
 # Free area kept for a later group of small devices next to the hold switch
 # and the restoring circuit. The block may grow to the right and upwards
 # from it without moving anything else. An n-well placed there must stay
-# 4.5 um from the hold switch's deep n-well, whose top edge is near y = 53.9.
+# 4.5 um from the hold switch's deep n-well, whose top edge is at y = 53.54.
 RESERVED = (42.6, 55.3, 51.3, 74.5)
 
 
