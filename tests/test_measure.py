@@ -119,6 +119,113 @@ def test_hold_error_sign_does_not_cancel():
     assert low == pytest.approx(high, rel=1e-6) and low > 0
 
 
+def stepped_pin(taus, depths, drift=3e-3, drift_tau=5e-6, quiet=0.9, first=4e-6, period=1e-6):
+    """Pin quiet to 2 us, moved by drift during a step from 2 to 3 us, decaying from 3 us, kicked from first."""
+    time = numpy.linspace(0, first + period * len(taus), 240001)
+    out = numpy.full_like(time, quiet)
+    phase = numpy.zeros_like(time)
+    stepping = (time >= 2e-6) & (time < 3e-6)
+    out[stepping] -= drift * (time[stepping] - 2e-6) / 1e-6
+    after = time >= 3e-6
+    out[after] -= drift * numpy.exp(-(time[after] - 3e-6) / drift_tau)
+    for number, (tau, depth) in enumerate(zip(taus, depths)):
+        start = first + number * period
+        kicked = (time >= start) & (time < start + period)
+        out[kicked] -= depth * numpy.exp(-(time[kicked] - start) / tau)
+        phase[(time >= start) & (time < start + 0.88 * period)] = 1.8
+    return time, out, phase
+
+
+def stepped_errors(taus, depths, drift=3e-3, drift_tau=5e-6, first=4e-6, period=1e-6):
+    """Each kick's error 600 ns after its dump, from the value before the step, in mV."""
+    errors = []
+    for number, (tau, depth) in enumerate(zip(taus, depths)):
+        instant = first + number * period + 600e-9
+        errors.append((depth * math.exp(-600e-9 / tau) + drift * math.exp(-(instant - 3e-6) / drift_tau)) * 1e3)
+    return errors
+
+
+def test_hold_error_counts_the_drift_after_a_step():
+    taus, depths = [150e-9] * 4, [0.056] * 4
+    errors = stepped_errors(taus, depths)
+    print(f"hold_error: 3 mV drift after the step, kick errors {[round(e, 3) for e in errors]} mV")
+    time, out, phase = stepped_pin(taus, depths)
+    figures = hold_error.measure(time, out, phase, quiet_window=(1e-6, 2e-6))
+    assert figures["hold_error_mv"] == pytest.approx(max(errors), rel=0.01)
+    assert figures["quiet_v"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["kicks"] == 4
+
+    # the default window, just before the first kick, hides most of the drift
+    default = hold_error.measure(time, out, phase)["hold_error_mv"]
+    print(f"hold_error: {default:.3f} mV from the value before the first kick")
+    assert default < 0.5 * max(errors)
+
+
+def test_hold_error_window_inside_the_step_reads_differently():
+    taus, depths = [150e-9] * 3, [0.056] * 3
+    time, out, phase = stepped_pin(taus, depths)
+    before = hold_error.measure(time, out, phase, quiet_window=(1e-6, 2e-6))["hold_error_mv"]
+    inside = hold_error.measure(time, out, phase, quiet_window=(2.5e-6, 3e-6))["hold_error_mv"]
+    print(f"hold_error: {before:.3f} mV from before the step, {inside:.3f} mV from inside it")
+    assert inside == pytest.approx(before - 2.25, rel=0.01)
+
+
+@pytest.mark.parametrize("depths", [[0.030, 0.080, 0.050], [0.050, 0.030, 0.080], [0.080, 0.050, 0.030]])
+def test_hold_error_after_a_step_picks_the_worst_kick(depths):
+    taus = [200e-9] * 3
+    errors = stepped_errors(taus, depths, drift=1e-3)
+    print(f"hold_error: kick depths {[round(d * 1e3) for d in depths]} mV, errors {[round(e, 3) for e in errors]} mV")
+    time, out, phase = stepped_pin(taus, depths, drift=1e-3)
+    figures = hold_error.measure(time, out, phase, quiet_window=(1e-6, 2e-6))
+    assert figures["hold_error_mv"] == pytest.approx(max(errors), rel=0.01)
+
+
+@pytest.mark.parametrize("window", [(2e-6, 1e-6), (1e-6, 1e-6), (-1e-6, 1e-6), (3e-6, 5e-6), (1.5e-6, 1.5e-6 + 1e-12)])
+def test_hold_error_refuses_a_bad_quiet_window(window):
+    time, out, phase = stepped_pin([150e-9] * 2, [0.056] * 2)
+    with pytest.raises(ValueError):
+        hold_error.measure(time, out, phase, quiet_window=window)
+
+
+@pytest.mark.parametrize("options", [["--quiet-from-us", "1"], ["--quiet-to-us", "2"],
+                                     ["--quiet-from-us", "one", "--quiet-to-us", "2"],
+                                     ["--quiet-from-us", "5", "--quiet-to-us", "6"]])
+def test_hold_error_script_refuses_garbled_window_options(raw_writer, options):
+    time, out, phase = stepped_pin([150e-9] * 2, [0.056] * 2)
+    path = raw_writer("stepped.raw", {"time": time, "out": out, "phase": phase})
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "hold_error.py"), path] + options,
+                            capture_output=True, text=True)
+    print(f"hold_error {' '.join(options)}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_hold_error_script_reads_a_stepped_record(raw_writer):
+    taus, depths = [150e-9] * 3, [0.056] * 3
+    time, out, phase = stepped_pin(taus, depths)
+    path = raw_writer("stepped.raw", {"time": time, "out": out, "phase": phase})
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "hold_error.py"), path,
+                             "--quiet-from-us", "1", "--quiet-to-us", "2"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    print(f"hold_error: printed {printed}")
+    assert float(printed["hold_error_mv"]) == pytest.approx(max(stepped_errors(taus, depths)), rel=0.01)
+
+
+@pytest.mark.parametrize("missing", ["file", "phase"])
+def test_hold_error_script_fails_on_a_missing_input(raw_writer, tmp_path, missing):
+    time, out, phase = stepped_pin([150e-9] * 2, [0.056] * 2)
+    if missing == "file":
+        path = str(tmp_path / "none.raw")
+    else:
+        path = raw_writer("no_phase.raw", {"time": time, "out": out})
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "hold_error.py"), path,
+                             "--quiet-from-us", "1", "--quiet-to-us", "2"], capture_output=True, text=True)
+    print(f"hold_error without its {missing}: exit {result.returncode}")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
 # start-up
 @pytest.mark.parametrize("final", [0.9, -6e-6])
 def test_startup_of_a_known_exponential(final):

@@ -1,0 +1,56 @@
+* Buffer kicks after a fast supply step down
+.include benches/load.spice
+.include benches/kick_load.spice
+
+* step the supply from 1.98 to 1.62 V in 1 us
+* The step spans the whole supply range at every corner, whatever the corner's own vdd.
+vsupply vdd 0 pwl(0 1.98 2u 1.98 3u 1.62)
+
+* bias the buffer
+xbias vdd 0 ib_ota ib_amp ib_vb ib_tmr bias_gen
+xota_diode ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtmr_diode ib_tmr ib_tmr 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* drive the input
+vref ref 0 0.9
+rref ref vin 1k
+
+* release hold
+rhold hold 0 1k
+
+* load the buffer
+vbuffer_sense vdd vdd_buffer 0
+xdut vdd_buffer 0 vin out ib_amp ib_vb hold qfg_buffer
+xload out 0 mim_load cval=30e-12
+
+* kick twenty times from 1 us after the step
+xkick out vdd 0 kick_load tstart=4u
+
+.control
+save v(out) v(xkick.phi2) v(xdut.y) v(ib_vb) i(vbuffer_sense)
+op
+let load_pf = @c.xload.xc.c1[c] * 1e12
+echo "load_pf = $&load_pf"
+
+tran 1n 24u 0 2n
+
+* read Y against VB and the buffer current before the step and before the kicks
+let y_vb = v(xdut.y) - v(ib_vb)
+meas tran y_before find y_vb at=1.9u
+meas tran y_after find y_vb at=3.95u
+meas tran idd_before avg i(vbuffer_sense) from=1u to=2u
+meas tran idd_after avg i(vbuffer_sense) from=3.5u to=3.95u
+let y_before_mv = y_before * 1e3
+let y_after_mv = y_after * 1e3
+let idd_before_ua = idd_before * 1e6
+let idd_after_ua = idd_after * 1e6
+echo "y_before_mv = $&y_before_mv"
+echo "y_after_mv = $&y_after_mv"
+echo "idd_before_ua = $&idd_before_ua"
+echo "idd_after_ua = $&idd_after_ua"
+
+let out = v(out)
+let phase = v(xkick.phi2)
+write supply_fast_step.raw out phase
+.endc
+.end
