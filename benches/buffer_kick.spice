@@ -26,12 +26,18 @@ xload out 0 mim_load cval=30e-12
 xkick out vdd 0 kick_load tstart=1u
 
 .control
-save v(out) v(xkick.phi2)
+save v(out) v(xkick.phi2) v(xdut.det)
 op
 let load_pf = @c.xload.xc.c1[c] * 1e12
 echo "load_pf = $&load_pf"
 
 tran 1n 6u 0 2n
+
+* check that the kicks leave the supply-move detector quiet
+meas tran det_kick max v(xdut.det)
+let det_kick_mv = det_kick * 1e3
+echo "det_kick_mv = $&det_kick_mv"
+
 let out = v(out)
 let phase = v(xkick.phi2)
 write buffer_kick.raw out phase

@@ -22,7 +22,7 @@ xdut vdd_buffer 0 vin out ib_amp ib_vb hold qfg_buffer
 xload out 0 mim_load cval=32e-12
 
 .control
-save v(vin) v(out) v(xdut.tail) i(vbuffer_sense) i(vamp_sense)
+save v(vin) v(out) v(xdut.tail) i(vbuffer_sense) i(vamp_sense) v(xdut.det)
 op
 let load_pf = @c.xload.xc.c1[c] * 1e12
 echo "load_pf = $&load_pf"
@@ -35,6 +35,12 @@ let sink_limit = sink_ua / load_pf
 echo "sink_limit_v_us = $&sink_limit"
 
 tran 1n 6.5u
+
+* check that the slews leave the supply-move detector quiet
+meas tran det_slew max v(xdut.det)
+let det_slew_mv = det_slew * 1e3
+echo "det_slew_mv = $&det_slew_mv"
+
 let input = v(vin)
 let out = v(out)
 let tail = v(xdut.tail)

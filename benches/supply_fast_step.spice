@@ -27,7 +27,7 @@ xload out 0 mim_load cval=30e-12
 xkick out vdd 0 kick_load tstart=4u
 
 .control
-save v(out) v(xkick.phi2) v(xdut.y) v(ib_vb) i(vbuffer_sense)
+save v(out) v(xkick.phi2) v(xdut.y) v(ib_vb) i(vbuffer_sense) v(xdut.det)
 op
 let load_pf = @c.xload.xc.c1[c] * 1e12
 echo "load_pf = $&load_pf"
@@ -48,6 +48,15 @@ echo "y_before_mv = $&y_before_mv"
 echo "y_after_mv = $&y_after_mv"
 echo "idd_before_ua = $&idd_before_ua"
 echo "idd_after_ua = $&idd_after_ua"
+
+* time the supply-move detector, and check it stays quiet through the last 15 kicks
+let det_high = v(xdut.det) gt 0.8
+meas tran det_time integ det_high from=2u to=24u
+meas tran det_kicks max v(xdut.det) from=9u to=24u
+let det_high_us = det_time * 1e6
+let det_kicks_mv = det_kicks * 1e3
+echo "det_high_us = $&det_high_us"
+echo "det_kicks_mv = $&det_kicks_mv"
 
 let out = v(out)
 let phase = v(xkick.phi2)
