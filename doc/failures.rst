@@ -51,6 +51,17 @@ Restoring pair with an nfet input left Y high
 Restoring mirror in triode at ff_hot
    A stack of four mirror units put the pair's reference side in triode at ff_hot (0.06 V across it), with Y 9.7 mV high. Two 0.84/20 units in series keep both drains within 20 mV of Y.
 
+Output stage starved again by a fast supply step
+   With hold released, a supply step from 1.98 to 1.62 V in 1 us left Y 85 to 107 mV below VB and the buffer at 12 to 43 uA instead of 61 to 117 uA. The step up left Y 75 to 87 mV above VB and the buffer at 213 to 253 uA. With kicks from 1 us after the step, the pin error 600 ns after a kick, taken from the pin's value before the step, was 1.21 mV at tt, 4.53 mV at ss_cold, 2.15 mV at ss_hot and 5.37 mV at ff_hot for the step down, and 1.47, 1.46, 1.63 and 1.76 mV for the step up (``signoff sim`` runs of supply_fast_step and supply_fast_step_up before the fix). Cbat carries the whole step onto Y, and the restoring pair moves Y by at most 0.1 uA into 2 pF, about 0.05 V/us, so Y took about 10 us to return. A pair strong enough to follow the step would have cost the class AB boost.
+
+   A detector on vdd now closes a second switch from Y to VB while the supply moves faster than about 0.05 V/us (0.043 V/us at the slow corners to 0.067 V/us at ff_hot) and for 0.7 to 1.8 us after. The same benches now give pin errors of 0.19 to 0.32 mV for the step down and 0.12 to 0.41 mV for the step up. The detector senses vdd alone, so kicks and slews do not fire it. While the switch is closed the buffer is the class A follower it is at start-up, so during the 1 us step itself the pin moves by 16 to 22 mV (1.5 to 5 mV before the fix) and is back within 1 mV 0.3 to 0.7 us after the step ends (a copy of the benches without kicks). A full-range ramp of up to 6 us fires the detector at every corner. A slower one may not, and Y is then restored by the pair alone as before (in a copy of supply_fast_step with an 8 us ramp, 2.7 mV at ff_hot, as before the fix).
+
+Supply-move detector fired at rest at ff_hot
+   With its diodes and copies as 4/1 pfets, the detector held the Y switch closed at rest at ff_hot in supply_fast_step, most likely because each diode sat near 0.2 V while its copies had the whole supply across them, and drain-induced barrier lowering gave the copies far more than the diode's current. The diodes and copies are now 2/2, which keeps the copies within the comparator's margin at every corner.
+
+Supply-move detector released into the kicks
+   The first detector compared copies a third the size of its diodes against one unit sink. The comparator node then discharged on a few nanoamperes, and the switch stayed closed until 1.2 to 3.2 us after the step, into the first kicks (supply_fast_step and supply_fast_step_up, ss_hot worst). A release during a dump left Y about 5 mV off VB. Two full-size copies of each diode against three single sinks now release the switch 0.7 to 1.8 us after the step. In a copy of supply_fast_step and supply_fast_step_up with the first kick moved from the end of the step to 1.4 us after it, the pin error stayed under 0.71 mV at every corner.
+
 Well diode stalled the transient
    The hold switch's p-well to deep n-well junction was first modelled with the kit's pw2dn parasitic diode. ngspice warned "IKR too small" and took 5 minutes for 0.3 us of the slew run. The junction is reverse-biased and carries nothing, so it is described in a comment and not simulated.
 
