@@ -216,3 +216,103 @@ def test_startup_counts_from_a_later_ramp():
     signal[again] = 0.9 * (1 - numpy.exp(-(time[again] - 150e-6) / (2 * tau)))
     figures = startup.measure(time, signal, 0.5, start=150e-6)
     assert figures["startup_us"] == pytest.approx(2 * tau * math.log(200) * 1e6, rel=0.01)
+
+
+# start-up overshoot
+def overshooting_start(final=0.9, peak=0.04, tau=4e-6, ramp=10e-6):
+    """Signal ramps to final + peak by the end of the ramp, then decays onto final."""
+    time = numpy.linspace(0, 100e-6, 100001)
+    signal = numpy.where(time < ramp, (final + peak) * time / ramp,
+                         final + peak * numpy.exp(-(time - ramp) / tau))
+    return time, signal
+
+
+def test_overshoot_of_a_known_start():
+    print("startup: 40 mV above 0.9 V at the end of a 10 us ramp, tau 4 us")
+    time, signal = overshooting_start()
+    figures = startup.measure(time, signal, 0.5, volts=True)
+    assert figures["overshoot_mv"] == pytest.approx(40, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(40 / 0.9 / 10, rel=1e-3)
+    assert figures["startup_us"] == pytest.approx(10 + 4 * math.log(40 / 4.5), rel=1e-3)
+
+
+def test_overshoot_of_a_negative_signal_keeps_its_sign():
+    print("startup: a current that starts towards -6 uA and passes it by 0.3 uA")
+    time, signal = overshooting_start(final=-6e-6, peak=-0.3e-6)
+    figures = startup.measure(time, signal, 0.5)
+    assert figures["overshoot_pct"] == pytest.approx(5, rel=1e-3)
+    assert "overshoot_mv" not in figures
+
+
+@pytest.mark.parametrize("final", [0.9, -6e-6])
+def test_a_start_without_overshoot_gives_zero(final):
+    print(f"startup: exponential onto {final} from below, no overshoot")
+    time = numpy.linspace(0, 100e-6, 100001)
+    signal = final * (1 - numpy.exp(-time / 4e-6))
+    figures = startup.measure(time, signal, 0.5, volts=True)
+    assert figures["overshoot_pct"] == 0
+    assert figures["overshoot_mv"] == 0
+
+
+def test_a_small_overshoot_is_not_lost():
+    print("startup: 0.2 mV above 0.9 V")
+    time, signal = overshooting_start(peak=0.2e-3)
+    assert startup.measure(time, signal, 0.5, volts=True)["overshoot_mv"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_overshoot_counts_from_the_peak_window():
+    print("startup: 40 mV at the first start, 10 mV after a dip at 50 us that returns at 56 us")
+    time, signal = overshooting_start()
+    after = time >= 50e-6
+    signal[after] = 0.9 + 0.01 * numpy.exp(-(time[after] - 50e-6) / 2e-6)
+    returned = (time >= 56e-6)
+    signal[returned] = 0.9 + 0.005 * numpy.exp(-(time[returned] - 56e-6) / 2e-6)
+    figures = startup.measure(time, signal, 0.5, start=56e-6, peak_from=50e-6, volts=True)
+    assert figures["overshoot_mv"] == pytest.approx(10, rel=1e-3)
+    assert figures["startup_us"] == pytest.approx(2 * math.log(5 / 4.5), rel=1e-3)
+    figures = startup.measure(time, signal, 0.5, start=56e-6, volts=True)
+    assert figures["overshoot_mv"] == pytest.approx(5, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "unequal"])
+def test_startup_refuses_a_garbled_record(damage):
+    time, signal = overshooting_start()
+    if damage == "nan":
+        signal[5000] = numpy.nan
+    elif damage == "short":
+        time, signal = time[:1], signal[:1]
+    else:
+        signal = signal[:-10]
+    print(f"startup: garbled record ({damage})")
+    with pytest.raises(ValueError):
+        startup.measure(time, signal, 0.5, volts=True)
+
+
+def test_startup_refuses_a_start_past_the_record():
+    time, signal = overshooting_start()
+    with pytest.raises(ValueError):
+        startup.measure(time, signal, 0.5, start=200e-6)
+
+
+def test_startup_script_prints_the_overshoot(raw_writer):
+    time, signal = overshooting_start()
+    path = raw_writer("start.raw", {"time": time, "v(signal)": signal})
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "startup.py"), path,
+                             "--band", "0.5", "--volts"], capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["overshoot_mv"]) == pytest.approx(40, rel=1e-3)
+
+
+def test_startup_script_exits_nonzero_on_a_truncated_file(raw_writer):
+    time, signal = overshooting_start()
+    path = raw_writer("cut.raw", {"time": time, "v(signal)": signal})
+    data = open(path, "rb").read()
+    with open(path, "wb") as handle:
+        handle.write(data[:-1000])
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "startup.py"), path,
+                             "--band", "0.5", "--volts"], capture_output=True, text=True)
+    print(f"startup: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
