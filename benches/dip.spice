@@ -1,0 +1,44 @@
+* klorefbuffer supply dip to 1.1 V
+.include circuits/klorefbuffer.spice
+.include benches/load.spice
+
+* ramp, then a 5 us dip to 1.1 V from 80 us with 1 us edges
+vsupply supply_src 0 pwl(0 0 10u {vdd} 80u {vdd} 81u 1.1 86u 1.1 87u {vdd})
+rsupply supply_src vdd 1
+
+* mid code 1000
+rtrim3 vdd trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+xdut vdd 0 trim3 trim2 trim1 trim0 vref klorefbuffer
+xload vref 0 mim_load cval=30e-12
+
+.control
+save v(vref) v(vdd) v(xdut.hold) v(xdut.ready)
+echo "dip: ramp, then the dip at 80 us"
+tran 20n 200u
+
+* time the first hold release, which must come before the dip
+let half = v(vdd)[length(time) - 1] / 2
+meas tran hold_first when v(xdut.hold)=$&half fall=1
+let first_release_us = hold_first * 1e6
+echo "first_release_us = $&first_release_us"
+
+* time ready and hold after the dip, at 0.55 V because the supply is 1.1 V inside the dip
+meas tran ready_drop when v(xdut.ready)=0.55 fall=last
+meas tran hold_fall when v(xdut.hold)=$&half fall=last
+let ready_drop_us = ready_drop * 1e6
+let hold_release_us = (hold_fall - 86e-6) * 1e6
+echo "ready_drop_us = $&ready_drop_us"
+echo "hold_release_us = $&hold_release_us"
+
+* print the load from the device
+let load_pf = @c.xload.xc.c1[c] * 1e12
+echo "load_pf = $&load_pf"
+
+let signal = v(vref)
+write dip.raw signal
+.endc
+.end
