@@ -2,8 +2,9 @@
 .include circuits/klorefbuffer.spice
 .include benches/load.spice
 
-* ramp, then a 5 us dip to 1.1 V from 80 us with 1 us edges
-vsupply supply_src 0 pwl(0 0 10u {vdd} 80u {vdd} 81u 1.1 86u 1.1 87u {vdd})
+* ramp, then a 5 us dip from 80 us with 1 us edges
+.param dip_level = 1.1
+vsupply supply_src 0 pwl(0 0 10u {vdd} 80u {vdd} 81u {dip_level} 86u {dip_level} 87u {vdd})
 rsupply supply_src vdd 1
 
 * mid code 1000
@@ -25,6 +26,12 @@ let half = v(vdd)[length(time) - 1] / 2
 meas tran hold_first when v(xdut.hold)=$&half fall=1
 let first_release_us = hold_first * 1e6
 echo "first_release_us = $&first_release_us"
+
+* compare the pin before the dip with its end value
+meas tran pin_before find v(vref) at=79u
+meas tran pin_end find v(vref) at=199u
+let pin_shift_mv = (pin_end - pin_before) * 1e3
+echo "pin_shift_mv = $&pin_shift_mv"
 
 * time ready and hold after the dip, at 0.55 V because the supply is 1.1 V inside the dip
 meas tran ready_drop when v(xdut.ready)=0.55 fall=last
