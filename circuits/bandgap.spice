@@ -206,10 +206,13 @@ xmrn ready det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * and the core does not overshoot into the zero-current state. Pulling the gate node did.
 xmi na ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* filter the output, 500 kOhm and 20 pF
-xrf core vbg vss sky130_fd_pr__res_high_po w=0.35 l=500
+* filter the output, 790 kOhm and 14 pF
+* During hold the capacitor sits on the core node, where it and R2 set the core's settling.
+* 20 pF left the pin about 9 mV short at hold release at ss_hot. With R2 in series the corner
+* stays where 500 kOhm and 20 pF put it, so the noise estimate does not rise.
+xrf core vbg vss sky130_fd_pr__res_high_po w=0.35 l=791
 * bottom plate on vss, so its substrate capacitance is shorted
-xcf vbg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcf vbg vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
 
 * bypass the filter while hold is high
 xmhn core hold vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
