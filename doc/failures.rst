@@ -39,6 +39,26 @@ OTA pair in triode at 125 C
 Right-half-plane zero in the OTA
    After the pair and core grew, the 40 kOhm nulling resistor was below 1/gm of the second stage, and the phase margin fell to 37 to 42 degrees. The OTA now uses 98 kOhm with 4.2 pF.
 
+Overshoot and ringing on every start
+   Single-corner runs of the startup bench showed the pin 141 mV above its final value at tt and 169 mV at ff_hot, and the dip bench (vdd to 1.1 V for 5 us) showed 626 mV at tt and 733 mV at ff_hot, on the circuit as first built. Probing the gate line showed three causes. During the 10 us ramp the line, which the Miller stage holds to ground, fell behind vdd because its 2 uA pull-up barely outran the ramp, so the mirror ran at up to three times its current and 20 pF on the core node took the excess. After any saturation the OTA needed about 1 us to turn round, because x carried 5 pF of second-stage gate, and meanwhile the line kept falling. On the supply's return from a dip the line sat at its floor and rose at the pull-up's slew rate while vdd rose 0.7 V in 1 us. The fixes are in the next five entries, and with all of them the startup and dip benches show no overshoot at any corner except 7 mV at ff_hot during the dip's falling edge, which comes from the buffer.
+
+Gate line lagged the supply ramp
+   A 4.2 pF capacitor, equal to CC, now feeds vdd into the OTA's mirror diode, so the Miller integrator moves the gate line with vdd. Without it the startup deck overshot by 177 mV at ff_hot and 89 mV at tt.
+
+Second stage too slow to turn round
+   The 8/20 second-stage units were replaced by 2.8/5 units, which set x within 10 mV of xd over temperature with an eleventh of the gate area. With 8/20 units and every other fix in place the dip deck overshot by 280 mV at ff_hot and 115 mV at tt.
+
+Pull-up too weak for the supply's return
+   A 5 pF capacitor on the pull-up's bias diode adds 10 pF times dvdd/dt to the pull-up current. With 2.3 pF, the value that only carries CC and the wiring, the dip deck overshot by 315 mV at tt, because the output stage is still in triode at the floor when the supply returns. Without it the overshoot was 602 mV.
+
+Tail current boosted on supply rises
+   The tail first shared the boosted bias diode, and a rise then steered extra current into x and wound it up. The tail gate now follows the bias diode through 500 kOhm with 0.8 pF to vdd. Without the filter the dip deck showed 20.4 mV at ff_hot. With 1 MOhm the tail stayed off for about 2 us after a dip to 0.3 V, and the dip deck with dip_level 0.3 showed 21 mV at tt.
+
+Filter capacitor slowed the core during hold
+   While hold is high the output filter's capacitor sits on the core node, so R2 and that capacitor set the core's settling. Once the start no longer overshot, 20 pF left the pin about 9 mV short at hold release, and the startup deck took 38.7 us at ss_hot. The filter is now about 790 kOhm and 14 pF. A first try at 714 kOhm kept R_f C_f at 10 us but moved the corner up once R2 is counted, and the noise bench gave 176.4 uVrms at tt instead of 172.3 uVrms.
+
+The figures with one fix taken out come from scratch copies of the startup, dip and noise decks, run to 160 us where a transient, which are not kept. The 21 mV figure is from the dip bench itself with dip_level set to 0.3 V.
+
 Buffer
 ------
 
