@@ -30,6 +30,10 @@ UNITS = {
     "pfet_3p3x0p5": "pfet_01v8_lvt w 3.3 l 0.5 guard 1",
     "pfet_rlarge": "pfet_01v8 w 0.42 l 0.15 guard 1",
     "nfet_hold": "nfet_01v8 w 0.42 l 0.15 guard 1",
+    "nfet_0p42x1": "nfet_01v8 w 0.42 l 1 guard 1",
+    "nfet_4x1": "nfet_01v8_lvt w 4 l 1 guard 1",
+    "pfet_0p42x0p35": "pfet_01v8_lvt w 0.42 l 0.35 guard 1",
+    "pfet_0p42x1": "pfet_01v8_lvt w 0.42 l 1 guard 1",
     "nfet_0p42x20": "nfet_01v8_lvt w 0.42 l 20 guard 1",
     "nfet_0p84x20": "nfet_01v8_lvt w 0.84 l 20 guard 1",
     "pfet_1x20": "pfet_01v8_lvt w 1 l 20 guard 1",
@@ -40,18 +44,17 @@ UNITS = {
     # Cbat and CC are 31.5 um squares, over the generator's 30 um side limit,
     # so each is drawn as two units of nearly the same total area.
     "mim_half": "cap_mim_m3_1 w 22.275 l 22.275",
+    "mim_detector": "cap_mim_m3_1 w 22 l 22",
 }
-# isolated p-well for the hold switch, drawn by Magic's deep n-well tool
-WELLS = {"dnwell_hold": (5.15, 5.56)}
+# isolated p-well for both Y switches, drawn by Magic's deep n-well tool
+WELLS = {"dnwell_hold": (6.73, 5.56)}
 
 TRACK = 0.32
 GRID = 0.005
 
-# Free area kept for a later group of small devices next to the hold switch
-# and the restoring circuit. The block may grow to the right and upwards
-# from it without moving anything else. An n-well placed there must stay
-# 4.5 um from the hold switch's deep n-well, whose top edge is at y = 53.54.
-RESERVED = (42.6, 55.3, 51.3, 74.5)
+# An n-well must stay 4.5 um from the deep n-well of the Y switches, whose
+# top edge is at y = 53.54, so the detector's inverters start above it.
+WELL_KEEPOUT = 4.5
 
 
 def snap(value):
@@ -323,6 +326,159 @@ def gate_x(block, name):
     return block.placed[name]["terminals"]["top"].center().x
 
 
+# draw the supply-move detector above the restoring circuit and beside the switches
+def detector(block, base, anchors):
+    # stack the comparator and sense sinks, with every signal strip on the right
+    sink_x = 1.0
+    column = [("xdet_ref_0", {"left": "vss", "right": "fire"}),
+              ("xdet_ref_1", {"left": "vss", "right": "fire"}),
+              ("xdet_ref_2", {"left": "vss", "right": "fire"}),
+              ("xdet_rise_sink_1", {"left": "rise_tail", "right": "vss"}),
+              ("xdet_rise_sink_0", {"left": "rise_tail", "right": "rise_sense"}),
+              ("xdet_fall_sink_0", {"left": "fall_tail", "right": "fall_source"}),
+              ("xdet_fall_sink_1", {"left": "fall_tail", "right": "vss"})]
+    level = base
+    for name, nets in column:
+        block.place("nfet_0p42x20", name, sink_x, level, dict(nets, gate="ib_vb"))
+        for side in ("left", "right"):
+            if nets[side] == "vss":
+                block.strap(name, side)
+        level += block.placed[name]["h"]
+    top = level
+    strip = {name: block.placed[name]["terminals"] for name, _ in column}
+    fire_x = strip["xdet_ref_0"]["right"].center().x
+    tail_x = strip["xdet_ref_0"]["left"].center().x
+    rise_y = strip["xdet_rise_sink_0"]["right"].center().y
+    fall_y = strip["xdet_fall_sink_0"]["right"].center().y
+    block.jumper("fire", fire_x, strip["xdet_ref_0"]["right"].center().y - 0.16,
+                 strip["xdet_ref_2"]["right"].center().y + 0.16)
+    block.jumper("rise_tail", tail_x, strip["xdet_rise_sink_1"]["left"].center().y - 0.16, rise_y + 0.16)
+    block.jumper("fall_tail", tail_x, fall_y - 0.16, strip["xdet_fall_sink_1"]["left"].center().y + 0.16)
+    ring = sink_x + block.placed["xdet_ref_0"]["w"]
+    block.ring_strap("vss", sink_x, base + 0.3, top - 0.3)
+    block.ring_strap("vss", ring, fall_y + 0.3, top - 0.3)
+
+    # feed VB to every sink gate from the left channel
+    vb_x = sink_x + 10.0
+    feed_y = base - 0.5
+    top_y = top + 0.57
+    block.track("ib_vb", feed_y, anchors["ib_vb"] - 0.16, vb_x + 0.16)
+    block.jumper("ib_vb", vb_x, feed_y - 0.16, top_y + 0.16)
+
+    # place the sense diodes and their copies in one n-well on vdd
+    row_x = ring + 1.57
+    entries = [("xdet_rise_copy_0", "fire", "rise_sense"), ("xdet_rise_diode", "rise_sense", "rise_sense"),
+               ("xdet_rise_copy_1", "fire", "rise_sense"), ("xdet_fall_copy_0", "fire", "fall_sense"),
+               ("xdet_fall_diode", "fall_sense", "fall_sense"), ("xdet_fall_copy_1", "fire", "fall_sense")]
+    row_end = block.row("pfet_2x2", row_x, base, [
+        (name, {"left": drain, "right": "vdd", "gate": gate}) for name, drain, gate in entries])
+    for name, _, _ in entries:
+        block.strap(name, "right")
+    block.diode("xdet_rise_diode", "left", "top")
+    block.diode("xdet_fall_diode", "left", "top")
+    pads = {name: block.placed[name]["terminals"]["top"] for name, _, _ in entries}
+    pad_y = pads["xdet_rise_copy_0"].center().y
+    sense_x = row_x - 0.1
+    block.track("rise_sense", pad_y, sense_x - 0.16, pads["xdet_rise_copy_1"].right)
+    block.track("fall_sense", pad_y, pads["xdet_fall_copy_0"].left, pads["xdet_fall_copy_1"].right)
+    block.track("vdd", base + 2.45, row_x - 0.16, row_end + 0.16)
+    block.ring_strap("vdd", row_x, base + 0.3, base + 3.36)
+    block.ring_strap("vdd", row_end, base + 0.3, base + 3.36)
+    block.column("vdd", row_end, feed_y - 0.16, base + 0.5)
+    block.track("vdd", feed_y, anchors["vdd"] - 0.16, row_end + 0.16)
+    # Join the row's n-well to the restoring tail's, because the gap between
+    # them is under the 1.27 um n-well spacing.
+    block.rect("nwell", row_x - 0.265, base - 0.265, row_end + 0.265, base + 3.925)
+    block.rect("nwell", row_x - 0.265, anchors["tier_well"][1], anchors["tier_well"][0], base)
+
+    # place the fall sensor's common-gate device above the row
+    gate_x, gate_y = row_x + 11.0, base + 8.2
+    block.place("nfet_4x1", "xdet_fall_gate", gate_x, gate_y,
+                {"left": "fall_source", "right": "fall_sense", "gate": "ib_vb"})
+    gate = block.placed["xdet_fall_gate"]["terminals"]
+    block.ring_strap("vss", gate_x, gate_y + 0.3, gate_y + 5.27)
+    block.track("vss", gate_y + 4.4, ring - 0.16, gate_x + 0.16)
+    block.jumper("ib_vb", gate["top"].center().x, gate["top"].center().y - 0.16, top_y + 0.16)
+    block.track("ib_vb", top_y, vb_x - 0.16, gate["top"].center().x + 0.16)
+
+    # join the sense nodes across to the row and the common gate
+    block.track("rise_sense", rise_y, fire_x - 0.16, sense_x + 0.16)
+    block.jumper("rise_sense", sense_x, pad_y - 0.16, rise_y + 0.16)
+    block.track("fall_source", fall_y, fire_x - 0.16, gate["left"].right + 0.05)
+    block.jumper("fall_sense", gate["right"].center().x, pad_y - 0.16, gate["right"].center().y + 0.16)
+
+    # lay the sense capacitors over the detector, bottom plates down
+    # Both top-plate islands sit in the 3.2 um gap between the capacitors, on
+    # the sense tracks, each 1.2 um from both bottom plates (capm.2b).
+    cap_y = base - 8.4
+    rise_cap = block.place("mim_detector", "xdet_rise_cap", 0.0, cap_y)
+    fall_x = rise_cap["w"] + 3.2
+    block.place("mim_detector", "xdet_fall_cap", fall_x, cap_y)
+    island_x = rise_cap["w"] + 1.5
+    rise_island = (pad_y + rise_y) / 2
+    block.island(island_x, rise_island)
+    block.rect("met4", rise_cap["w"] - 1.0, rise_island - 0.3, island_x + 0.3, rise_island + 0.3)
+    block.island(island_x, fall_y)
+    block.rect("met4", island_x - 0.3, fall_y - 0.3, fall_x + 1.0, fall_y + 0.3)
+
+    # tie the bottom plates to the vss and vdd columns below them
+    for net, x in (("vss", anchors["vss"]), ("vdd", anchors["vdd"])):
+        block.rect("met3", x - 0.4, cap_y - 0.9, x + 0.4, cap_y + 0.3)
+        block.rect("via2", x - 0.1, cap_y - 0.6, x + 0.1, cap_y - 0.4)
+        block.track(net, cap_y - 0.5, x - 0.3, x + 0.3)
+
+    # place the inverters between the hold track and the switch's keep-out
+    # The second inverter's output strip lines up with the switch gate, so det
+    # drops straight onto it.
+    switch = anchors["switch"]
+    low_y = anchors["hold_track"] + 0.8
+    high_y = anchors["well_top"] + WELL_KEEPOUT + 0.47
+    det_left = switch["terminals"]["top"].center().x - 1.86
+    block.place("nfet_hold", "xdet_inv_fire_n", det_left - 1.58, low_y,
+                {"left": "vss", "right": "fire_b", "gate": "fire"})
+    block.place("nfet_0p42x1", "xdet_inv_det_n", det_left, low_y,
+                {"left": "vss", "right": "det", "gate": "fire_b"})
+    block.place("pfet_0p42x0p35", "xdet_inv_fire_p", det_left - 1.78, high_y,
+                {"left": "vdd", "right": "fire_b", "gate": "fire"})
+    block.place("pfet_0p42x1", "xdet_inv_det_p", det_left, high_y,
+                {"left": "vdd", "right": "det", "gate": "fire_b"})
+    names = ("xdet_inv_fire_n", "xdet_inv_det_n", "xdet_inv_fire_p", "xdet_inv_det_p")
+    for name in names:
+        block.strap(name, "left")
+    block.widen_pad("xdet_inv_fire_n", "bottom")
+    inverter = {name: block.placed[name]["terminals"] for name in names}
+    block.ring_strap("vss", det_left - 1.58, low_y + 0.3, low_y + 1.69)
+    block.track("vss", low_y + 0.5, anchors["stack_ring"] - 0.16, det_left - 1.58 + 0.16)
+    block.ring_strap("vdd", det_left - 1.78, high_y + 0.3, high_y + 1.78)
+    block.track("vdd", high_y + 1.3, anchors["vdd"] - 0.16, det_left - 1.78 + 0.16)
+    block.rect("nwell", det_left - 1.78 - 0.265, high_y - 0.265, det_left + 2.43 + 0.265, high_y + 2.345)
+
+    # join each inverter's gates with a met1 bar and its drains with a jumper
+    for low, high, net in (("xdet_inv_fire_n", "xdet_inv_fire_p", "fire"),
+                           ("xdet_inv_det_n", "xdet_inv_det_p", "fire_b")):
+        left = max(inverter[low]["top"].left, inverter[high]["bottom"].left)
+        right = min(inverter[low]["top"].right, inverter[high]["bottom"].right)
+        bar = block.rect("met1", left, inverter[low]["top"].bottom, right, inverter[high]["bottom"].top)
+        block.metal1.append((net, bar))
+    fire_b_x = inverter["xdet_inv_fire_n"]["right"].center().x
+    block.jumper("fire_b", fire_b_x, inverter["xdet_inv_fire_n"]["right"].center().y - 0.16,
+                 inverter["xdet_inv_fire_p"]["right"].center().y + 0.16)
+    block.track("fire_b", (low_y + 1.99 + high_y) / 2, fire_b_x - 0.16,
+                inverter["xdet_inv_det_n"]["top"].center().x + 0.2)
+
+    # drop det onto the switch gate
+    # It runs in met1 below the inverters, where it crosses the hold track.
+    det_x = inverter["xdet_inv_det_n"]["right"].center().x
+    block.jumper("det", det_x, anchors["hold_track"] + 0.5, inverter["xdet_inv_det_p"]["right"].center().y + 0.16)
+    block.column("det", det_x, switch["terminals"]["top"].bottom, low_y)
+    block.label("met1", "det", det_x, anchors["well_top"] - 0.5)
+
+    # run fire from the comparator along the row and down to the first inverter
+    fire_in = inverter["xdet_inv_fire_p"]["top"].center()
+    block.track("fire", base + 1.15, fire_x - 0.16, fire_in.x + 0.16)
+    block.jumper("fire", fire_in.x, fire_in.y - 0.16, base + 1.31)
+
+
 def draw(block):
     x0 = 5.4
     left = {"ib_vb": 0.3, "vss": 1.1, "ib_amp": 1.9, "vin": 2.7, "tail": 3.5}
@@ -436,14 +592,19 @@ def draw(block):
     block.ring_strap("ib_vb", rlarge["x"], rlarge["y"] + 0.3, rlarge["y"] + rlarge["h"] - 0.3)
     block.column("ib_vb", rlarge["x"], vb_track - 0.16, rlarge["y"] + 0.5)
 
-    # hold switch in its isolated p-well on VB
+    # hold switch and the detector's switch in one isolated p-well on VB
     xc = 47.5
     hold_y = y_high - 0.995
-    block.place("dnwell_hold", "hold_well", xc - 1.785, hold_y - 1.785)
+    well = block.place("dnwell_hold", "hold_well", xc - 1.785, hold_y - 1.785)
+    edge = well["x"] + well["w"] + 0.4
     hold = block.place("nfet_hold", "xhold", xc, hold_y, {"left": "y", "right": "ib_vb", "gate": "hold"})
     block.strap("xhold", "right")
     block.widen_pad("xhold", "bottom")
     hold_ring = xc + hold["w"]
+    switch = block.place("nfet_hold", "xdet_hold", hold_ring, hold_y,
+                         {"left": "ib_vb", "right": "y", "gate": "det"})
+    block.strap("xdet_hold", "left")
+    block.widen_pad("xdet_hold", "bottom")
     block.ring_strap("ib_vb", hold_ring, hold_y + 0.3, hold_y + 1.69)
     block.column("ib_vb", hold_ring, vb_track - 0.16, hold_y + 0.5)
     well_line = xc - 1.785 - 0.03
@@ -452,13 +613,14 @@ def draw(block):
 
     # hold input, straight from the block edge to the switch gate
     gate = hold["terminals"]["top"].center()
-    block.jumper("hold", gate.x, gate.y - 0.16, RESERVED[1] - 0.5)
-    block.track("hold", RESERVED[1] - 0.5, gate.x - 0.16, RESERVED[2])
-    block.label("met2", "hold", RESERVED[2] - 0.2, RESERVED[1] - 0.5)
+    hold_track = well["y"] + well["h"] + 1.26
+    block.jumper("hold", gate.x, gate.y - 0.16, hold_track)
+    block.track("hold", hold_track, gate.x - 0.16, edge)
+    block.label("met2", "hold", edge - 0.2, hold_track)
 
-    # sink row tracks that reach the switch
+    # sink row tracks that reach the switches
     block.track("ib_vb", vb_track, left["ib_vb"] - 0.16, hold_ring + 0.16)
-    block.track("y", y_high, x0 + 0.6, hold["terminals"]["left"].right + 0.05)
+    block.track("y", y_high, x0 + 0.6, switch["terminals"]["right"].right + 0.05)
     block.label("met2", "y", x0 + 1.0, y_high)
 
     # Cbat top plate onto Y
@@ -546,16 +708,23 @@ def draw(block):
     block.track("vdd", level - 1.0, stack_ring - 0.16, right["vdd"] + 0.16)
     block.rect("nwell", xa - 0.265, y6 + 13.2 - 0.265, stack_ring + 0.265, level + 0.265)
 
+    # supply-move detector
+    base = level + 1.6
+    detector(block, base, {
+        "ib_vb": left["ib_vb"], "vss": left["vss"], "vdd": right["vdd"], "stack_ring": stack_ring,
+        "tier_well": (stack_ring + 0.265, level), "switch": switch, "hold_track": hold_track,
+        "well_top": well["y"] + well["h"]})
+
     # channel columns
-    ports = {"ib_vb": (0.5, terms["xrestore_sink"]["top"].center().y + 0.16),
-             "vss": (0.5, vss_bus + 0.16), "ib_amp": (0.5, y1 + 0.67),
+    ports = {"ib_vb": (0.5, base - 0.34),
+             "vss": (0.5, base + 0.5), "ib_amp": (0.5, y1 + 0.67),
              "vin": (0.5, y2 + 9.57 + 9.22)}
     for net, (bottom, top) in ports.items():
         block.column(net, left[net], bottom, top)
         block.label("met1", net, left[net], bottom + 0.2)
     block.column("tail", left["tail"], y1 + 2.84, y2 + 9.57 + 5.66)
     block.label("met1", "tail", left["tail"], y1 + 4.0)
-    block.column("vdd", right["vdd"], y3 + 0.3, level - 0.84)
+    block.column("vdd", right["vdd"], y3 + 0.3, base - 0.34)
     block.label("met1", "vdd", right["vdd"], level - 1.2)
     block.column("vout", right["vout"], vout_low - 0.16, y5 + 2.26)
     block.label("met1", "vout", right["vout"], vout_low + 0.5)
