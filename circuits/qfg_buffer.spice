@@ -165,15 +165,6 @@ xdet_inv_det_n det fire_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 a
 * a copy of the hold switch, in the same p-well on VB
 xdet_hold y det ib_vb ib_vb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads of the detector
-cw_det_y y vss 3f
-cw_det_rise rise_sense vss 5f
-cw_det_fall fall_source vss 5f
-cw_det_fire fire vss 3f
-cw_det_det det vss 3f
-* estimated wire load, bottom plate of the fall capacitor
-cw_det_fall_cap vdd vss 0.1p
-
 * compensate
 * 2 pF gives I/CC of 6 V/us, which keeps the slew above 3 V/us at ss_cold,
 * where the bias falls to 0.73 of nominal. About 11 kOhm puts the zero on fp2
