@@ -104,10 +104,13 @@ Notch between a diode strap and a via pad
    On the 0.84 um strips of the restoring mirror, the met1 that joins the gate pad to the drain left a 0.06 um notch under the via pad (m1.2). The strap is now only as high as the gate pad beside the strip.
 
 Small gate pads under the minimum area
-   The unused gate pad of each 0.42/0.15 device (Rlarge and the hold switch) is 0.067 um2 of met1, under the 0.083 um2 that m1.6 asks. Each such pad is grown by 0.1 um.
+   The unused gate pad of each 0.42/0.15 device (Rlarge, both Y switches and the nfet of the detector's first inverter) is 0.067 um2 of met1, under the 0.083 um2 that m1.6 asks. Each such pad is grown by 0.1 um. The inverter's pad was missed at first, because its gate is reached from the pfet above it.
 
 Wiring on Y lowered alpha
    The first cut had two Y tracks along the sink row, gate contacts on both ends of every device on Y, and ib_vb on the track next to Y. Extraction then gave 206 fF on Y at tt against 169 fF in the schematic, and alpha fell from 0.921 to 0.910. One Y track, gate contacts on one side and vout beside Y give 199 fF and alpha of 0.912. All four pairs of figures are from ``signoff sim`` runs of buffer_loop at tt.
+
+Bottom-plate via2 on a square met2 pad
+   The first vss and vdd contacts to the detector capacitors' bottom plates put each via2 on a 0.32 um met2 square, which encloses it by 0.06 um on every side. Both decks ask for 0.085 um on two opposite sides (via2.4a in Magic, via2.5 in the kit's KLayout deck, whose message names m3 although the rule measures met2). Each pad is now 0.6 um long.
 
 Schematic fault no longer caught
    Once klorefbuffer.toml gives the buffer its layout, every bench simulates the extraction, and the Cbat fault planted in the schematic left every figure unchanged. That fault now belongs to qfg_buffer.toml, where LVS compares the schematic with the layout.

@@ -86,7 +86,7 @@ The buffer is the only drawn block. layout/qfg_buffer.py has Magic's device gene
 
 ![Buffer layout](doc/img/qfg_buffer_layout.png)
 
-The block is 51.3 um wide and 74.5 um tall. CC and Cbat fill the lower 46.6 um, CC below Cbat, and each is two 22.28 um MIM units side by side with joined plates. Under CC lie the tail mirror and the first row of the input pair. Under Cbat lie the second input row, the mirror load and Mp. Both capacitors face the devices with their bottom plates, so the wiring under them loads X and vout rather than Y and comp. The sink row sits just above Cbat, with the Y track along its gates and the Cbat top-plate contact on that track. Rlarge and the hold switch sit on the same track at the right end of the row, and the restoring circuit is above the row. The area from x = 42.6 to 51.3 um and y = 55.3 to 74.5 um is kept free for a later group of devices next to the hold switch, and the block can grow to the right or upwards from it. Any n-well placed there must keep 4.5 um from the hold switch's deep n-well. The bias, input and ground nets enter in met1 columns on the left, and vdd and vout on the right.
+The block is 52.8 um wide and 90.5 um tall. CC and Cbat fill the lower 46.6 um, CC below Cbat, and each is two 22.28 um MIM units side by side with joined plates. Under CC lie the tail mirror and the first row of the input pair. Under Cbat lie the second input row, the mirror load and Mp. Both capacitors face the devices with their bottom plates, so the wiring under them loads X and vout rather than Y and comp. The sink row sits just above Cbat, with the Y track along its gates and the Cbat top-plate contact on that track. Rlarge sits on the same track at the right end of the row, and the hold switch and the detector's switch share one isolated p-well beyond it, where the track ends on the detector switch's drain. The restoring circuit is above the row. The supply-move detector takes the top of the block. Its seven 0.42/20 sinks are stacked above the restoring pair, its sense diodes and their copies lie in a row beside them with the fall sensor's common-gate device above, and its two 1 pF capacitors cover all of it with their bottom plates on vss and vdd. The detector's two inverters sit just above the switch well, with their pfets outside the 4.5 um n-well keep-out around the deep n-well, so det drops straight onto the switch gate and never runs beside Y. The bias, input and ground nets enter in met1 columns on the left, vdd and vout on the right, and hold in met2 on the right edge.
 
 | Group | Arrangement |
 |---|---|
@@ -94,25 +94,34 @@ The block is 51.3 um wide and 74.5 um tall. CC and Cbat fill the lower 46.6 um, 
 | Tail mirror | tail and ib_amp diode units as T B T T B T, with a dummy at each end |
 | Mirror load | diode and output units as D X D X X D X D, with a dummy at each end, in one n-well with Mp |
 | Mn and VB | one row of 17 units with the VB unit in the middle |
-| Hold switch | its own p-well on ib_vb, in a deep n-well whose ring is on vdd |
+| Y switches | hold switch and detector switch side by side in one p-well on ib_vb, in a deep n-well whose ring is on vdd |
 | Restoring pair | its own n-well on restore_tail |
+| Detector sinks | one column of three comparator sinks and the two series pairs of the sensors, all gated by ib_vb |
+| Detector diodes | rise copy, rise diode, rise copy, fall copy, fall diode, fall copy in one n-well on vdd, joined to the restoring tail's n-well |
+| Detector capacitors | rise capacitor over the sinks with its bottom plate on vss, fall capacitor over the diodes with its bottom plate on vdd |
 | Feedback link | res_generic_po w = 0.5 um, l = 1 um, between vout and fb |
 | Cbat, CC | Cbat's bottom plate on X and top plate on Y, CC's bottom plate on vout and top plate on comp |
 
-Every port and the inner nets x, y, fb, tail, mirror and comp are labelled in the top cell. Magic's rules and the kit's KLayout deck find no violation, netgen matches 55 devices and 7 ports, and the falling slew of the extracted buffer is 3.07 V/us at worst (ss_cold), all from `signoff run signoff/qfg_buffer.toml` on commit 4bd2fbf, which ended in SIGNOFF PASS. The extracted buffer gave these figures in `signoff sim signoff/klorefbuffer.toml BENCH --corner CORNER` runs on the same commit, outside CI.
+Every port and the inner nets x, y, fb, tail, mirror, comp and det are labelled in the top cell. Magic's rules and the kit's KLayout deck find no violation, netgen matches 76 devices and 7 ports, and the falling slew of the extracted buffer is 3.07 V/us at worst (ss_cold), all from `signoff run signoff/qfg_buffer.toml` on commit 7e172cd, which ended in SIGNOFF PASS. The extracted buffer gave these figures in `signoff sim signoff/klorefbuffer.toml BENCH --corner CORNER` runs on the same commit, outside CI.
 
 | Figure | tt | ss_cold |
 |---|---|---|
 | Rising slew | 4.05 V/us | 2.92 V/us |
 | Falling slew | 4.71 V/us | 3.07 V/us |
 | Settling after the kick | 118 ns | 148 ns |
-| Phase margin, 10 pF | 92.1 deg | 100.2 deg |
+| Phase margin, 10 pF | 92.0 deg | 100.1 deg |
 | Phase margin, 32 pF | 71.8 deg | 77.6 deg |
 | Unity-gain frequency, 32 pF | 7.50 MHz | 6.34 MHz |
-| alpha | 0.912 | 0.924 |
-| Capacitance on Y | 199 fF | 191 fF |
+| alpha | 0.912 | 0.923 |
+| Capacitance on Y | 201 fF | 193 fF |
+| Pin error after the fast step down | 0.20 mV | 0.21 mV |
+| Pin error after the fast step up | 0.17 mV | 0.20 mV |
 
-A `signoff sim` run of the same loop bench on the schematic, before its estimated wire loads were removed, gave alpha of 0.921 and 169 fF on Y at tt. Magic's extraction counts the met4 plate over each MIM capacitor a second time, as met4 to met3 overlap, which adds 88 fF across Cbat and 88 fF across CC. In the figures above this raises alpha a little and adds about 4% to CC.
+The worst corners of the fast steps are ff_hot for the step down (0.32 mV) and ss_hot for the step up (0.44 mV). Before the detector was drawn, the extracted buffer gave alpha of 0.912 (0.9122) and 199.2 fF on Y at tt (commit 3525e5f). The detector switch and its end of the Y track add 1.4 fF and lower alpha by 0.0005. A `signoff sim` run of the same loop bench on the schematic, before the buffer's own estimated wire loads were removed, gave alpha of 0.921 and 169 fF on Y at tt.
+
+Magic's extraction counts the met4 plate over each MIM capacitor a second time, as met4 to met3 overlap, which adds 88 fF across Cbat and 88 fF across CC. In the figures above this raises alpha a little and adds about 4% to CC. It adds about 45 fF to each 1 pF detector capacitor in the same way. The fire node carries 12.8 fF of wiring, mostly to vdd, against the 3 fF of the schematic's former estimate. In the fast-step benches the extracted detector holds its switch 0.15 to 0.4 us longer than the schematic, most likely because of that load (1.54 to 2.13 us for the step down and 2.04 to 2.79 us for the step up), and every pin error stays under half the limit.
+
+The offset bench gives 6.17 mV (3 sigma of 30 samples at tt) on the extraction and 3.68 mV on the schematic with the default seed. Seeds 2 and 3 give 5.1 to 6.1 mV on both, so the gap comes from the draw rather than the layout.
 
 ## Tools
 
