@@ -77,3 +77,43 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - moderate
      - Each trial must wait at least 50 us. The trim search is not built yet, and its rule is kept with it in signoff/pending.
      - Not built yet.
+
+Review of the built circuit
+---------------------------
+
+The circuits as built were reviewed again by reading, because the restoring pair on Y and the bandgap's ready output into the timer had changed the architecture. Each case was then run with `signoff sim` on single benches, and the cases T1 and T3 were mended. The before figures are schematic figures from those runs. The rows that cover each case run in CI at every corner unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With hold released, a supply step from 1.98 to 1.62 V in 1 us leaves Y 85 to 107 mV below VB, and a step up leaves it 75 to 87 mV above, because the restoring pair moves only 0.1 uA. The pin error 600 ns after the kicks that follow reached 4.53 mV at ss_cold and 5.37 mV at ff_hot on the way down, and 1.76 mV at ff_hot on the way up.
+     - serious
+     - A detector senses the slope of vdd alone, through 1 pF MIM capacitors into nA mirrors, and closes a second switch from Y to VB while vdd moves faster than 0.04 to 0.07 V/us and for about 1 us after. The buffer rides the step as the class A follower it is at start-up, and Cbat takes the new supply. Kicks and slews cannot fire it. It adds about 0.2 uA. While Y is held the pin moves 16 to 22 mV during a 1 us step, and it is back within 1 mV 0.3 to 0.7 us after the step ends.
+     - supply_fast_step and supply_fast_step_up, rows supply_fast_step_hold and supply_fast_step_up_hold of the project's own at every corner, with the steps between 1.62 and 1.98 V whatever the corner's supply. The benches also print the detector's peak during kicks and slews.
+   * - T2
+     - The bandgap rejected supply ripple poorly above about 100 Hz: 17.2 dB at 10 kHz at vbg at tt, against the 45 dB stretch row at the pin.
+     - moderate
+     - Not mended at its cause yet. The start-up fix of T3 feeds the supply forward into the OTA's mirror, which raised the rejection at 10 kHz to 40 to 45 dB over the corners. The row is still missed at its worst corner and stays listed in signoff/pending.
+     - psrr, which prints the rejection at the pin and at vbg. Stretch row psrr.
+   * - T3
+     - The core and the pin overshot on every start, by 126 to 170 mV, and decayed with a time constant near 4 us. After a dip of vdd to 1.1 V for 5 us the pin peaked 229 to 733 mV above its final value. While the core is off the OTA drives the mirror gate line to ground, its 2 uA pull-up rises barely faster than the ramp, and its second stage carried 5.4 pF of gate on the first stage's output, so it took about 1 us to turn round.
+     - serious
+     - A 4.2 pF capacitor from vdd into the OTA's mirror diode moves the gate line with the supply, a 5 pF capacitor on the pull-up's bias boosts the pull-up on supply rises while the tail's gate is filtered from that boost, the second-stage units shrank from 8/20 to 2.8/5, and the output filter moved from 500 kOhm and 20 pF to 790 kOhm and 14 pF. No static current was added. Overshoot is now 0 mV on the ramp at every corner and at most 7.1 mV after the dip (ff_hot), where it comes from the buffer during the dip's falling edge.
+     - startup prints overshoot_mv, row startup_overshoot of the project's own at every corner, at most 18 mV. dip (vdd to 1.1 V for 5 us with 1 us edges), rows dip_overshoot (at most 18 mV) and dip_recovery (at most 40 us from the supply's return). The planted fault feedforward_on_x is caught by startup_overshoot.
+   * - T4
+     - A trim search after hold release waits behind the output filter, so four trials end about 200 us after hold release, far beyond the 40 us start-up.
+     - moderate
+     - The 40 us start-up holds at a static code. The trim search is a power-up mode with its own time to a trimmed pin, whose wait a trial comes from the measured settling of the path it uses. The trim search is not built yet, and its rule is kept with it in signoff/pending.
+     - Not built yet.
+   * - T5
+     - It could not be settled by reading whether a dip that stops the bias core without discharging its start-up latch leaves the chip dead.
+     - none
+     - None needed. Dips to 0.3, 0.5, 0.7 and 0.9 V for 5 us at tt and ss_cold, run by hand on the dip bench after the T3 fix, all restarted, with the pin within 0.5% 8.0 to 12.4 us after the supply returned and within 0.022 mV of its value before the dip.
+     - dip at 1.1 V in CI. The lower levels were run outside CI (`signoff sim ... dip --at dip_level=...`).
