@@ -2,9 +2,12 @@
 .include benches/load.spice
 .include benches/kick_load.spice
 
-* step the supply from 1.98 to 1.62 V in 1 us
+* step the supply from 1.98 to 1.62 V in ramp_time, 1 us unless a row sets it
 * The step spans the whole supply range at every corner, whatever the corner's own vdd.
-vsupply vdd 0 pwl(0 1.98 2u 1.98 3u 1.62)
+.param ramp_time=1u
+.csparam ramp_end={2u + ramp_time}
+.csparam stop_time={23u + ramp_time}
+vsupply vdd 0 pwl(0 1.98 2u 1.98 {2u + ramp_time} 1.62)
 
 * bias the buffer
 xbias vdd 0 ib_ota ib_amp ib_vb ib_tmr bias_gen
@@ -24,7 +27,7 @@ xdut vdd_buffer 0 vin out ib_amp ib_vb hold qfg_buffer
 xload out 0 mim_load cval=30e-12
 
 * kick twenty times from 1 us after the step
-xkick out vdd 0 kick_load tstart=4u
+xkick out vdd 0 kick_load tstart={3u + ramp_time}
 
 .control
 save v(out) v(xkick.phi2) v(xdut.y) v(ib_vb) i(vbuffer_sense) v(xdut.det)
@@ -32,14 +35,17 @@ op
 let load_pf = @c.xload.xc.c1[c] * 1e12
 echo "load_pf = $&load_pf"
 
-tran 1n 24u 0 2n
+tran 1n $&stop_time 0 2n
 
 * read Y against VB and the buffer current before the step and before the kicks
 let y_vb = v(xdut.y) - v(ib_vb)
 meas tran y_before find y_vb at=1.9u
-meas tran y_after find y_vb at=3.95u
+let kick_start = ramp_end + 1u
+let before_kicks = kick_start - 50n
+let late_start = kick_start - 500n
+meas tran y_after find y_vb at=$&before_kicks
 meas tran idd_before avg i(vbuffer_sense) from=1u to=2u
-meas tran idd_after avg i(vbuffer_sense) from=3.5u to=3.95u
+meas tran idd_after avg i(vbuffer_sense) from=$&late_start to=$&before_kicks
 let y_before_mv = y_before * 1e3
 let y_after_mv = y_after * 1e3
 let idd_before_ua = idd_before * 1e6
@@ -49,14 +55,13 @@ echo "y_after_mv = $&y_after_mv"
 echo "idd_before_ua = $&idd_before_ua"
 echo "idd_after_ua = $&idd_after_ua"
 
-* time the supply-move detector, and check it stays quiet through the last 15 kicks
+* time the supply-move detector, and its release after the step
 let det_high = v(xdut.det) gt 0.8
-meas tran det_time integ det_high from=2u to=24u
-meas tran det_kicks max v(xdut.det) from=9u to=24u
+meas tran det_time integ det_high from=2u to=$&stop_time
 let det_high_us = det_time * 1e6
-let det_kicks_mv = det_kicks * 1e3
+let det_release_us = vecmax(det_high * (time - ramp_end)) * 1e6
 echo "det_high_us = $&det_high_us"
-echo "det_kicks_mv = $&det_kicks_mv"
+echo "det_release_us = $&det_release_us"
 
 let out = v(out)
 let phase = v(xkick.phi2)
