@@ -112,54 +112,70 @@ xrestore_diode_1 restore_diode restore_mirror vss vss sky130_fd_pr__nfet_01v8_lv
 xrestore_out_0 y restore_mirror restore_out vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrestore_out_1 restore_out restore_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* hold Y on VB through a fast supply move
-* Cbat carries a supply move onto Y, and the restoring pair can move Y by only
-* about 0.05 V/us. While vdd moves faster than that, and for 0.7 to 1.8 us
-* after, this detector closes a second switch from Y to VB, so the buffer rides
-* the move as the class A follower it is at start-up and Cbat takes the new
+* hold Y on VB through a supply move
+* Cbat carries a supply move onto Y, and the restoring pair keeps Y within
+* 25 mV of VB only while vdd moves slower than about 0.012 V/us (ff_hot).
+* While vdd moves faster, and until the sensor has settled after the move,
+* this detector closes a second switch from Y to VB, so the buffer rides the
+* move as the class A follower it is at start-up and Cbat takes the new
 * supply. It senses vdd alone, so kicks and slews cannot fire it.
 
-* sense a rise
-* The sink is one unit, two 0.42/20 nfets in series off VB (20 to 31 nA over
-* the corners). The 2/2 pfet diode stays in weak inversion at the unit and is
-* long enough for its copies to match it. While vdd rises, the 1 pF to vss
-* adds 1 pF times the slope to the diode current.
-xdet_rise_sink_0 rise_sense ib_vb rise_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_rise_sink_1 rise_tail ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_rise_diode rise_sense rise_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_rise_cap rise_sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* bias the sensor
+* Three 0.42/20 nfets in series off VB sink 13 to 21 nA over the corners
+* through two diodes of three units each, which sets fall_bias two unit VSG
+* below vdd. Each single unit of the sensor then carries a third of the sink
+* at rest, 4.3 to 7.2 nA, the rest current below. The 1/8 pfets keep VSG
+* above 0.14 V at ff_hot, where a 2/2 lvt pfet sits at 50 mV, out of
+* saturation and far from its copies.
+xdet_bias_diode_0 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_bias_diode_1 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_bias_diode_2 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_bias_gate_0 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_bias_gate_1 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_bias_gate_2 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_bias_sink_0 fall_bias ib_vb bias_tail_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdet_bias_sink_1 bias_tail_0 ib_vb bias_tail_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdet_bias_sink_2 bias_tail_1 ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense a fall
-* The common-gate nfet on VB holds fall_source near 0.2 to 0.3 V, and its 4/1
-* keeps it in weak inversion, so the unit sink below stays saturated at
-* ss_cold. While vdd falls, the 1 pF from vdd draws 1 pF times the slope
-* through it and into the pfet diode.
-xdet_fall_sink_0 fall_source ib_vb fall_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_fall_sink_1 fall_tail ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_fall_gate fall_sense ib_vb fall_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_fall_diode fall_sense fall_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_fall_cap fall_source vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* sense a move both ways
+* The 2 pF holds sense while vdd moves. A rise drives the pfet diode above it
+* and a fall the common-gate pfet below it, while the other device turns off,
+* so sense is held from both sides and keeps no memory of an earlier move.
+* Regular nfets keep the fall diode saturated at a few nA at ff_hot.
+xdet_rise_diode sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_fall_gate fall_sense fall_bias sense vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_fall_diode_0 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_fall_diode_1 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_fall_diode_2 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_cap_0 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdet_cap_1 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* compare with three single sinks
-* Two copies of each diode pass 4 units at rest against 6.3 units from the
-* three single 0.42/20 sinks. The detector fires once the two diodes carry
-* 3.15 units together, which a move in either direction needs a slope of
-* 2.15 units per pF for (0.043 V/us at ss, 0.052 at tt, 0.067 at ff_hot).
-xdet_rise_copy_0 fire rise_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_rise_copy_1 fire rise_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_fall_copy_0 fire fall_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_fall_copy_1 fire fall_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_ref_0 fire ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_ref_1 fire ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_ref_2 fire ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* carry the rise current to the vss side
+xdet_rise_copy sense_mirror sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_rise_mirror_0 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_rise_mirror_1 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_rise_mirror_2 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compare the sum of both currents with three rest currents
+* Each side reaches quiet through a 3:2 mirror, against two bias units. At
+* rest the mirrors sink 1.3 rest currents against 2. A move turns one side
+* off, so quiet falls once the other carries about 2.6 rest currents, at a
+* slope of 2.2 rest currents per 2 pF (0.005 V/us at ss_cold to 0.008 V/us at
+* ff_hot). 20 mV of 1 MHz ripple lifts the sum to at most 2.45 rest currents
+* (ss_cold). Afterwards quiet recharges on the surplus of 0.7 rest currents,
+* which holds det across a reversal of the supply while sense still lags the
+* first move.
+xdet_quiet_rise_0 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_quiet_rise_1 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_quiet_fall_0 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_quiet_fall_1 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_quiet_ref_0 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_quiet_ref_1 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive the switch
-* minimum first inverter, to keep fire light
-xdet_inv_fire_p fire_b fire vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_inv_fire_n fire_b fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The pfet is off at rest, and 1 um keeps its leakage at ff_hot to 9 nA (0.74 uA at 0.35 um).
-xdet_inv_det_p det fire_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdet_inv_det_n det fire_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pfet is off at rest, and 1 um keeps its leakage at ff_hot to 9 nA.
+xdet_inv_p det quiet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdet_inv_n det quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold Y on VB while det is high
 * a copy of the hold switch, in the same p-well on VB
