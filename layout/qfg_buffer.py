@@ -31,9 +31,9 @@ UNITS = {
     "pfet_rlarge": "pfet_01v8 w 0.42 l 0.15 guard 1",
     "nfet_hold": "nfet_01v8 w 0.42 l 0.15 guard 1",
     "nfet_0p42x1": "nfet_01v8 w 0.42 l 1 guard 1",
-    "nfet_4x1": "nfet_01v8_lvt w 4 l 1 guard 1",
-    "pfet_0p42x0p35": "pfet_01v8_lvt w 0.42 l 0.35 guard 1",
+    "nfet_1x2": "nfet_01v8 w 1 l 2 guard 1",
     "pfet_0p42x1": "pfet_01v8_lvt w 0.42 l 1 guard 1",
+    "pfet_1x8": "pfet_01v8_lvt w 1 l 8 guard 1",
     "nfet_0p42x20": "nfet_01v8_lvt w 0.42 l 20 guard 1",
     "nfet_0p84x20": "nfet_01v8_lvt w 0.84 l 20 guard 1",
     "pfet_1x20": "pfet_01v8_lvt w 1 l 20 guard 1",
@@ -328,155 +328,186 @@ def gate_x(block, name):
 
 # draw the supply-move detector above the restoring circuit and beside the switches
 def detector(block, base, anchors):
-    # stack the comparator and sense sinks, with every signal strip on the right
-    sink_x = 1.0
-    column = [("xdet_ref_0", {"left": "vss", "right": "fire"}),
-              ("xdet_ref_1", {"left": "vss", "right": "fire"}),
-              ("xdet_ref_2", {"left": "vss", "right": "fire"}),
-              ("xdet_rise_sink_1", {"left": "rise_tail", "right": "vss"}),
-              ("xdet_rise_sink_0", {"left": "rise_tail", "right": "rise_sense"}),
-              ("xdet_fall_sink_0", {"left": "fall_tail", "right": "fall_source"}),
-              ("xdet_fall_sink_1", {"left": "fall_tail", "right": "vss"})]
-    level = base
+    # place the nfet loads of the comparator in two rows on the left
+    left_x = 1.0
+    lower = [("xdet_quiet_rise_0", "quiet"), ("xdet_quiet_rise_1", "quiet"),
+             ("xdet_rise_mirror_0", "sense_mirror"), ("xdet_rise_mirror_1", "sense_mirror"),
+             ("xdet_rise_mirror_2", "sense_mirror")]
+    upper = [("xdet_quiet_fall_0", "quiet"), ("xdet_quiet_fall_1", "quiet"),
+             ("xdet_fall_diode_0", "fall_sense"), ("xdet_fall_diode_1", "fall_sense"),
+             ("xdet_fall_diode_2", "fall_sense")]
+    row_h = block.unit("nfet_1x2").size[1]
+    upper_y = base + row_h
+    block.row("nfet_1x2", left_x, base, [
+        (name, {"left": "vss", "right": drain, "gate": "sense_mirror"}) for name, drain in lower])
+    block.row("nfet_1x2", left_x, upper_y, [
+        (name, {"left": "vss", "right": drain, "gate": "fall_sense"}) for name, drain in upper])
+    for name, drain in lower + upper:
+        block.strap(name, "left")
+        if drain != "quiet":
+            block.diode(name, "right", "bottom" if name.startswith("xdet_rise") else "top")
+    nfet = {name: block.placed[name]["terminals"] for name, _ in lower + upper}
+    block.ring_strap("vss", left_x, base + 0.3, upper_y + row_h - 0.3)
+
+    # stack the bias sink above the loads, fall_bias on the right
+    sink_y = upper_y + row_h + 0.8
+    column = [("xdet_bias_sink_0", {"left": "bias_tail_0", "right": "fall_bias"}),
+              ("xdet_bias_sink_1", {"left": "bias_tail_0", "right": "bias_tail_1"}),
+              ("xdet_bias_sink_2", {"left": "vss", "right": "bias_tail_1"})]
+    level = sink_y
     for name, nets in column:
-        block.place("nfet_0p42x20", name, sink_x, level, dict(nets, gate="ib_vb"))
-        for side in ("left", "right"):
-            if nets[side] == "vss":
-                block.strap(name, side)
+        block.place("nfet_0p42x20", name, left_x, level, dict(nets, gate="ib_vb"))
         level += block.placed[name]["h"]
+    block.strap("xdet_bias_sink_2", "left")
     top = level
-    strip = {name: block.placed[name]["terminals"] for name, _ in column}
-    fire_x = strip["xdet_ref_0"]["right"].center().x
-    tail_x = strip["xdet_ref_0"]["left"].center().x
-    rise_y = strip["xdet_rise_sink_0"]["right"].center().y
-    fall_y = strip["xdet_fall_sink_0"]["right"].center().y
-    block.jumper("fire", fire_x, strip["xdet_ref_0"]["right"].center().y - 0.16,
-                 strip["xdet_ref_2"]["right"].center().y + 0.16)
-    block.jumper("rise_tail", tail_x, strip["xdet_rise_sink_1"]["left"].center().y - 0.16, rise_y + 0.16)
-    block.jumper("fall_tail", tail_x, fall_y - 0.16, strip["xdet_fall_sink_1"]["left"].center().y + 0.16)
-    ring = sink_x + block.placed["xdet_ref_0"]["w"]
-    block.ring_strap("vss", sink_x, base + 0.3, top - 0.3)
-    block.ring_strap("vss", ring, fall_y + 0.3, top - 0.3)
+    sink = {name: block.placed[name]["terminals"] for name, _ in column}
+    block.ring_strap("vss", left_x, sink_y + 0.3, top - 0.3)
+    tail_x = sink["xdet_bias_sink_0"]["left"].center().x
+    strip_x = sink["xdet_bias_sink_0"]["right"].center().x
+    block.jumper("bias_tail_0", tail_x, sink["xdet_bias_sink_0"]["left"].center().y - 0.16,
+                 sink["xdet_bias_sink_1"]["left"].center().y + 0.16)
+    block.jumper("bias_tail_1", strip_x, sink["xdet_bias_sink_1"]["right"].center().y - 0.16,
+                 sink["xdet_bias_sink_2"]["right"].center().y + 0.16)
 
-    # feed VB to every sink gate from the left channel
-    vb_x = sink_x + 10.0
-    feed_y = base - 0.5
+    # feed VB to the sink gates from above
+    vb_x = left_x + 10.0
     top_y = top + 0.57
-    block.track("ib_vb", feed_y, anchors["ib_vb"] - 0.16, vb_x + 0.16)
-    block.jumper("ib_vb", vb_x, feed_y - 0.16, top_y + 0.16)
+    block.track("ib_vb", top_y, anchors["ib_vb"] - 0.16, vb_x + 0.16)
+    block.jumper("ib_vb", vb_x, sink["xdet_bias_sink_0"]["bottom"].center().y - 0.16, top_y + 0.16)
 
-    # place the sense diodes and their copies in one n-well on vdd
-    row_x = ring + 1.57
-    entries = [("xdet_rise_copy_0", "fire", "rise_sense"), ("xdet_rise_diode", "rise_sense", "rise_sense"),
-               ("xdet_rise_copy_1", "fire", "rise_sense"), ("xdet_fall_copy_0", "fire", "fall_sense"),
-               ("xdet_fall_diode", "fall_sense", "fall_sense"), ("xdet_fall_copy_1", "fire", "fall_sense")]
-    row_end = block.row("pfet_2x2", row_x, base, [
-        (name, {"left": drain, "right": "vdd", "gate": gate}) for name, drain, gate in entries])
-    for name, _, _ in entries:
-        block.strap(name, "right")
-    block.diode("xdet_rise_diode", "left", "top")
-    block.diode("xdet_fall_diode", "left", "top")
-    pads = {name: block.placed[name]["terminals"]["top"] for name, _, _ in entries}
-    pad_y = pads["xdet_rise_copy_0"].center().y
-    sense_x = row_x - 0.1
-    block.track("rise_sense", pad_y, sense_x - 0.16, pads["xdet_rise_copy_1"].right)
-    block.track("fall_sense", pad_y, pads["xdet_fall_copy_0"].left, pads["xdet_fall_copy_1"].right)
-    block.track("vdd", base + 2.45, row_x - 0.16, row_end + 0.16)
-    block.ring_strap("vdd", row_x, base + 0.3, base + 3.36)
-    block.ring_strap("vdd", row_end, base + 0.3, base + 3.36)
-    block.column("vdd", row_end, feed_y - 0.16, base + 0.5)
-    block.track("vdd", feed_y, anchors["vdd"] - 0.16, row_end + 0.16)
-    # Join the row's n-well to the restoring tail's, because the gap between
+    # place the pfets in four rows of three in one n-well on vdd
+    # The inner ring lines carry sense_bias and sense as met1 columns.
+    array_x = 24.0
+    unit_w, unit_h = block.unit("pfet_1x8").size
+    rows = [
+        [("xdet_quiet_ref_0", "vdd", "quiet", "sense_bias"), ("xdet_quiet_ref_1", "vdd", "quiet", "sense_bias"),
+         ("xdet_rise_copy", "vdd", "sense_mirror", "sense")],
+        [("xdet_fall_gate", "sense", "fall_sense", "fall_bias"), ("xdet_rise_diode", "vdd", "sense", "sense"),
+         ("dummy_det", None, None, None)],
+        [("xdet_bias_diode_0", "vdd", "sense_bias", "sense_bias"), ("xdet_bias_diode_1", "vdd", "sense_bias", "sense_bias"),
+         ("xdet_bias_diode_2", "vdd", "sense_bias", "sense_bias")],
+        [("xdet_bias_gate_0", "fall_bias", "sense_bias", "fall_bias"),
+         ("xdet_bias_gate_1", "fall_bias", "sense_bias", "fall_bias"),
+         ("xdet_bias_gate_2", "fall_bias", "sense_bias", "fall_bias")]]
+    row_y = [base + index * unit_h for index in range(len(rows))]
+    for y, entries in zip(row_y, rows):
+        block.row("pfet_1x8", array_x, y, [
+            (name, {"left": source, "right": drain, "gate": gate} if source else {})
+            for name, source, drain, gate in entries])
+        for name, source, _, _ in entries:
+            if source == "vdd":
+                block.strap(name, "left")
+    block.diode("xdet_rise_diode", "right")
+    for index in range(3):
+        block.diode(f"xdet_bias_diode_{index}", "right")
+        block.diode(f"xdet_bias_gate_{index}", "left")
+    pfet = {name: block.placed[name]["terminals"] for entries in rows for name, _, _, _ in entries}
+    array_end = array_x + 3 * unit_w
+    array_top = row_y[-1] + unit_h
+    bias_x, sense_x = array_x + unit_w, array_x + 2 * unit_w
+    block.ring_strap("vdd", array_x, base + 0.3, array_top - 0.3)
+    block.ring_strap("vdd", array_end, base + 0.3, array_top - 0.3)
+    block.column("vdd", array_end, anchors["feed_y"] - 0.16, base + 0.5)
+    block.track("vdd", anchors["feed_y"], anchors["vdd"] - 0.16, array_end + 0.16)
+    # Join the array's n-well to the restoring tail's, because the gap between
     # them is under the 1.27 um n-well spacing.
-    block.rect("nwell", row_x - 0.265, base - 0.265, row_end + 0.265, base + 3.925)
-    block.rect("nwell", row_x - 0.265, anchors["tier_well"][1], anchors["tier_well"][0], base)
+    block.rect("nwell", array_x - 0.265, base - 0.265, array_end + 0.265, array_top + 0.265)
+    block.rect("nwell", array_x - 0.265, anchors["tier_well"][1], anchors["tier_well"][0], base)
 
-    # place the fall sensor's common-gate device above the row
-    gate_x, gate_y = row_x + 11.0, base + 8.2
-    block.place("nfet_4x1", "xdet_fall_gate", gate_x, gate_y,
-                {"left": "fall_source", "right": "fall_sense", "gate": "ib_vb"})
-    gate = block.placed["xdet_fall_gate"]["terminals"]
-    block.ring_strap("vss", gate_x, gate_y + 0.3, gate_y + 5.27)
-    block.track("vss", gate_y + 4.4, ring - 0.16, gate_x + 0.16)
-    block.jumper("ib_vb", gate["top"].center().x, gate["top"].center().y - 0.16, top_y + 0.16)
-    block.track("ib_vb", top_y, vb_x - 0.16, gate["top"].center().x + 0.16)
+    # run quiet and sense_mirror from the array to the loads in the lower row
+    quiet_y, mirror_y = base + 1.07, base + 1.59
+    first_quiet = nfet["xdet_quiet_rise_0"]["right"]
+    first_mirror = nfet["xdet_rise_mirror_0"]["right"]
+    block.track("quiet", quiet_y, first_quiet.left - 0.05, anchors["quiet_x"] + 0.16)
+    block.track("sense_mirror", mirror_y, first_mirror.left - 0.05, pfet["xdet_rise_copy"]["right"].right + 0.05)
+    block.track("sense_mirror", nfet["xdet_quiet_rise_0"]["bottom"].center().y,
+                nfet["xdet_quiet_rise_0"]["bottom"].left, nfet["xdet_rise_mirror_2"]["bottom"].right)
+    block.jumper("quiet", first_quiet.center().x, quiet_y - 0.16, upper_y + 0.785 + 0.4)
+    block.track("quiet", upper_y + 0.98, first_quiet.left - 0.05, nfet["xdet_quiet_fall_1"]["right"].right + 0.05)
 
-    # join the sense nodes across to the row and the common gate
-    block.track("rise_sense", rise_y, fire_x - 0.16, sense_x + 0.16)
-    block.jumper("rise_sense", sense_x, pad_y - 0.16, rise_y + 0.16)
-    block.track("fall_source", fall_y, fire_x - 0.16, gate["left"].right + 0.05)
-    block.jumper("fall_sense", gate["right"].center().x, pad_y - 0.16, gate["right"].center().y + 0.16)
+    # run fall_sense from the common-gate pfet to the upper row
+    fall_y = base + 4.07
+    first_fall = nfet["xdet_fall_diode_0"]["right"]
+    block.track("fall_sense", fall_y, first_fall.left - 0.05, pfet["xdet_fall_gate"]["right"].right + 0.05)
+    block.track("fall_sense", nfet["xdet_quiet_fall_0"]["top"].center().y,
+                nfet["xdet_quiet_fall_0"]["top"].left, nfet["xdet_fall_diode_2"]["top"].right)
 
-    # lay the sense capacitors over the detector, bottom plates down
-    # Both top-plate islands sit in the 3.2 um gap between the capacitors, on
-    # the sense tracks, each 1.2 um from both bottom plates (capm.2b).
+    # join sense_bias through its column
+    refs = pfet["xdet_quiet_ref_0"]["bottom"].center().y
+    block.track("sense_bias", refs, pfet["xdet_quiet_ref_0"]["bottom"].left, pfet["xdet_quiet_ref_1"]["bottom"].right)
+    strips = []
+    for name in ("xdet_bias_diode_0", "xdet_bias_gate_0"):
+        strip = pfet[name]["right"]
+        strips.append(strip.center().y)
+        block.track("sense_bias", strip.center().y, strip.left - 0.05, array_end - 0.4)
+    block.column("sense_bias", bias_x, refs - 0.16, strips[-1] + 0.16)
+
+    # join sense through its column to the rise copy's gate and the capacitor island
+    sense_y = row_y[1] + 0.88
+    block.track("sense", sense_y, array_x - 0.4, sense_x + 0.16)
+    copy_pad = pfet["xdet_rise_copy"]["top"]
+    block.track("sense", copy_pad.center().y, sense_x - 0.16, copy_pad.right)
+    block.column("sense", sense_x, copy_pad.center().y - 0.16, sense_y + 0.16)
+
+    # join fall_bias through the gap column to the sink, the gates and the common gate
+    gap_x = array_x - 0.8
+    gate_pad = pfet["xdet_fall_gate"]["top"]
+    bias_pad = pfet["xdet_bias_gate_0"]["bottom"]
+    sink_strip = sink["xdet_bias_sink_0"]["right"]
+    block.track("fall_bias", gate_pad.center().y, gap_x - 0.16, gate_pad.left + 0.5)
+    block.track("fall_bias", bias_pad.center().y, gap_x - 0.16, pfet["xdet_bias_gate_2"]["bottom"].right)
+    block.track("fall_bias", sink_strip.center().y, sink_strip.left - 0.05, gap_x + 0.16)
+    block.column("fall_bias", gap_x, gate_pad.center().y - 0.16, bias_pad.center().y + 0.16)
+
+    # lay the sense capacitors over the detector, bottom plates down on vss
+    # The top-plate island sits in the 3.2 um gap between the capacitors, on
+    # the sense track, 1.2 um from both bottom plates (capm.2b). A met3 bar
+    # joins the bottom plates well below the island.
     cap_y = base - 8.4
-    rise_cap = block.place("mim_detector", "xdet_rise_cap", 0.0, cap_y)
-    fall_x = rise_cap["w"] + 3.2
-    block.place("mim_detector", "xdet_fall_cap", fall_x, cap_y)
-    island_x = rise_cap["w"] + 1.5
-    rise_island = (pad_y + rise_y) / 2
-    block.island(island_x, rise_island)
-    block.rect("met4", rise_cap["w"] - 1.0, rise_island - 0.3, island_x + 0.3, rise_island + 0.3)
-    block.island(island_x, fall_y)
-    block.rect("met4", island_x - 0.3, fall_y - 0.3, fall_x + 1.0, fall_y + 0.3)
+    first_cap = block.place("mim_detector", "xdet_cap_0", 0.0, cap_y)
+    second_x = first_cap["w"] + 3.2
+    block.place("mim_detector", "xdet_cap_1", second_x, cap_y)
+    island_x = first_cap["w"] + 1.5
+    block.island(island_x, sense_y)
+    block.rect("met4", first_cap["w"] - 1.0, sense_y - 0.3, second_x + 1.0, sense_y + 0.3)
+    block.rect("met3", first_cap["w"] - 0.5, cap_y + 0.5, second_x + 0.5, cap_y + 1.5)
+    x = anchors["vss"]
+    block.rect("met3", x - 0.4, cap_y - 0.9, x + 0.4, cap_y + 0.3)
+    block.rect("via2", x - 0.1, cap_y - 0.6, x + 0.1, cap_y - 0.4)
+    block.track("vss", cap_y - 0.5, x - 0.3, x + 0.3)
 
-    # tie the bottom plates to the vss and vdd columns below them
-    for net, x in (("vss", anchors["vss"]), ("vdd", anchors["vdd"])):
-        block.rect("met3", x - 0.4, cap_y - 0.9, x + 0.4, cap_y + 0.3)
-        block.rect("via2", x - 0.1, cap_y - 0.6, x + 0.1, cap_y - 0.4)
-        block.track(net, cap_y - 0.5, x - 0.3, x + 0.3)
-
-    # place the inverters between the hold track and the switch's keep-out
-    # The second inverter's output strip lines up with the switch gate, so det
-    # drops straight onto it.
+    # place the inverter between the hold track and the switch's keep-out
+    # Its output strip lines up with the switch gate, so det drops straight onto it.
     switch = anchors["switch"]
     low_y = anchors["hold_track"] + 0.8
     high_y = anchors["well_top"] + WELL_KEEPOUT + 0.47
     det_left = switch["terminals"]["top"].center().x - 1.86
-    block.place("nfet_hold", "xdet_inv_fire_n", det_left - 1.58, low_y,
-                {"left": "vss", "right": "fire_b", "gate": "fire"})
-    block.place("nfet_0p42x1", "xdet_inv_det_n", det_left, low_y,
-                {"left": "vss", "right": "det", "gate": "fire_b"})
-    block.place("pfet_0p42x0p35", "xdet_inv_fire_p", det_left - 1.78, high_y,
-                {"left": "vdd", "right": "fire_b", "gate": "fire"})
-    block.place("pfet_0p42x1", "xdet_inv_det_p", det_left, high_y,
-                {"left": "vdd", "right": "det", "gate": "fire_b"})
-    names = ("xdet_inv_fire_n", "xdet_inv_det_n", "xdet_inv_fire_p", "xdet_inv_det_p")
-    for name in names:
+    block.place("nfet_0p42x1", "xdet_inv_n", det_left, low_y, {"left": "vss", "right": "det", "gate": "quiet"})
+    block.place("pfet_0p42x1", "xdet_inv_p", det_left, high_y, {"left": "vdd", "right": "det", "gate": "quiet"})
+    for name in ("xdet_inv_n", "xdet_inv_p"):
         block.strap(name, "left")
-    block.widen_pad("xdet_inv_fire_n", "bottom")
-    inverter = {name: block.placed[name]["terminals"] for name in names}
-    block.ring_strap("vss", det_left - 1.58, low_y + 0.3, low_y + 1.69)
-    block.track("vss", low_y + 0.5, anchors["stack_ring"] - 0.16, det_left - 1.58 + 0.16)
-    block.ring_strap("vdd", det_left - 1.78, high_y + 0.3, high_y + 1.78)
-    block.track("vdd", high_y + 1.3, anchors["vdd"] - 0.16, det_left - 1.78 + 0.16)
-    block.rect("nwell", det_left - 1.78 - 0.265, high_y - 0.265, det_left + 2.43 + 0.265, high_y + 2.345)
+    inverter = {name: block.placed[name]["terminals"] for name in ("xdet_inv_n", "xdet_inv_p")}
+    block.ring_strap("vss", det_left, low_y + 0.3, low_y + 1.69)
+    block.track("vss", low_y + 0.5, anchors["stack_ring"] - 0.16, det_left + 0.16)
+    block.ring_strap("vdd", det_left, high_y + 0.3, high_y + 1.78)
+    block.track("vdd", high_y + 1.3, anchors["vdd"] - 0.16, det_left + 0.16)
+    block.rect("nwell", det_left - 0.265, high_y - 0.265, det_left + 2.43 + 0.265, high_y + 2.345)
 
-    # join each inverter's gates with a met1 bar and its drains with a jumper
-    for low, high, net in (("xdet_inv_fire_n", "xdet_inv_fire_p", "fire"),
-                           ("xdet_inv_det_n", "xdet_inv_det_p", "fire_b")):
-        left = max(inverter[low]["top"].left, inverter[high]["bottom"].left)
-        right = min(inverter[low]["top"].right, inverter[high]["bottom"].right)
-        bar = block.rect("met1", left, inverter[low]["top"].bottom, right, inverter[high]["bottom"].top)
-        block.metal1.append((net, bar))
-    fire_b_x = inverter["xdet_inv_fire_n"]["right"].center().x
-    block.jumper("fire_b", fire_b_x, inverter["xdet_inv_fire_n"]["right"].center().y - 0.16,
-                 inverter["xdet_inv_fire_p"]["right"].center().y + 0.16)
-    block.track("fire_b", (low_y + 1.99 + high_y) / 2, fire_b_x - 0.16,
-                inverter["xdet_inv_det_n"]["top"].center().x + 0.2)
+    # join the gates with a met1 bar, and bring quiet down the right edge to the top pad
+    low, high = inverter["xdet_inv_n"]["top"], inverter["xdet_inv_p"]["bottom"]
+    bar = block.rect("met1", max(low.left, high.left), low.bottom, min(low.right, high.right), high.top)
+    block.metal1.append(("quiet", bar))
+    top_pad = inverter["xdet_inv_p"]["top"]
+    block.track("quiet", top_pad.center().y, top_pad.left, anchors["quiet_x"] + 0.16)
+    block.jumper("quiet", anchors["quiet_x"], top_pad.center().y - 0.16, quiet_y + 0.16)
 
     # drop det onto the switch gate
-    # It runs in met1 below the inverters, where it crosses the hold track.
-    det_x = inverter["xdet_inv_det_n"]["right"].center().x
-    block.jumper("det", det_x, anchors["hold_track"] + 0.5, inverter["xdet_inv_det_p"]["right"].center().y + 0.16)
+    # It runs in met1 below the inverter, where it crosses the hold track.
+    det_x = inverter["xdet_inv_n"]["right"].center().x
+    block.jumper("det", det_x, anchors["hold_track"] + 0.5, inverter["xdet_inv_p"]["right"].center().y + 0.16)
     block.column("det", det_x, switch["terminals"]["top"].bottom, low_y)
     block.label("met1", "det", det_x, anchors["well_top"] - 0.5)
-
-    # run fire from the comparator along the row and down to the first inverter
-    fire_in = inverter["xdet_inv_fire_p"]["top"].center()
-    block.track("fire", base + 1.15, fire_x - 0.16, fire_in.x + 0.16)
-    block.jumper("fire", fire_in.x, fire_in.y - 0.16, base + 1.31)
+    return {"top": top_y + 0.16, "vss_top": top - 0.3}
 
 
 def draw(block):
@@ -710,14 +741,14 @@ def draw(block):
 
     # supply-move detector
     base = level + 1.6
-    detector(block, base, {
+    reach = detector(block, base, {
         "ib_vb": left["ib_vb"], "vss": left["vss"], "vdd": right["vdd"], "stack_ring": stack_ring,
         "tier_well": (stack_ring + 0.265, level), "switch": switch, "hold_track": hold_track,
-        "well_top": well["y"] + well["h"]})
+        "well_top": well["y"] + well["h"], "feed_y": base - 0.5, "quiet_x": 53.0})
 
     # channel columns
-    ports = {"ib_vb": (0.5, base - 0.34),
-             "vss": (0.5, base + 0.5), "ib_amp": (0.5, y1 + 0.67),
+    ports = {"ib_vb": (0.5, reach["top"]),
+             "vss": (0.5, reach["vss_top"]), "ib_amp": (0.5, y1 + 0.67),
              "vin": (0.5, y2 + 9.57 + 9.22)}
     for net, (bottom, top) in ports.items():
         block.column(net, left[net], bottom, top)
