@@ -82,6 +82,27 @@ Supply-move detector fired at rest at ff_hot
 Supply-move detector released into the kicks
    The first detector compared copies a third the size of its diodes against one unit sink. The comparator node then discharged on a few nanoamperes, and the switch stayed closed until 1.2 to 3.2 us after the step, into the first kicks (supply_fast_step and supply_fast_step_up, ss_hot worst). A release during a dump left Y about 5 mV off VB. Two full-size copies of each diode against three single sinks now release the switch 0.7 to 1.8 us after the step. In a copy of supply_fast_step and supply_fast_step_up with the first kick moved from the end of the step to 1.4 us after it, the pin error stayed under 0.71 mV at every corner.
 
+Supply-move detector blind after power-up
+   The 10 us supply ramp dragged the fall sensor's source up through its 1 pF to 1.7 to 1.9 V, against 0.23 V at rest, and only the unit sink pulled it back, at 20 to 37 mV/us. For 34 to 63 us after hold release the detector could not see a fall. A step from 1.98 to 1.62 V in 1 us, 10 us after hold release, left Y 86 to 108 mV below VB, and the pin error after the kicks was 1.24 mV at tt, 4.21 mV at ss_cold, 2.28 mV at ss_hot and 5.56 mV at ff_hot (supply_powerup_step on the extracted buffer of commit 3f4355b). Each sensor node had an active device on one side only, so it kept the memory of any move that pushed it the other way.
+
+   Both directions are now sensed on one node, held by a pfet diode from vdd above and a common-gate pfet to an nfet diode below, over 2 pF to vss. A move turns one device on and the other off, and the node is driven back from whichever side it left, so it keeps no memory of an earlier move. The same bench gives 0.004 to 0.21 mV.
+
+A move in one direction blinded the detector to the next
+   After a rise, the fall sensor's source sat 0.33 V above rest, and after a fall the rise sensor lagged vdd by as much, and each recovered at one unit per pF, about 14 us. A rise of 0.36 V in 1 us followed 2 us later by a fall of 0.28 V gave pin errors of 1.38, 1.40, 1.74 and 3.76 mV (tt, ss_cold, ss_hot, ff_hot), and the mirror case 1.33, 1.28, 1.49 and 1.75 mV (supply_two_edge on the extracted buffer of commit 3f4355b). The class AB sense node above removes that memory, and the summing comparator described below holds the switch through the reversal. The same bench now gives 0.07 to 0.42 mV on the extracted buffer.
+
+Dead band between the restoring pair and the detector
+   The restoring pair moves Y at no more than about 0.05 V/us, and holds it within 25 mV of VB only below about 0.012 V/us at ff_hot, while the detector fired only above 0.043 to 0.067 V/us. Full-range ramps of 8 to 20 us fired neither. The worst pin errors were 2.82 mV (ff_hot, 8 us down), 1.29 mV (ff_hot, 8 us up), 1.25 mV (ss_hot, 14 us down) and 1.06 mV (tt, 8 us up), from supply_fast_step and supply_fast_step_up with ramp_time swept, on the extracted buffer of commit 3f4355b. Without the detector switch, ramps of 30 us still gave 0.70 mV at ff_hot and 45 us gave 0.37 mV (schematic, scratch copy of the same bench).
+
+   The comparator now adds the two sense currents and fires when their sum reaches three rest currents, at 2.2 rest currents per 2 pF (0.005 to 0.008 V/us), so a full-range ramp of 40 us still closes the switch at every corner. The same benches give at most 0.31 mV down and 0.50 mV up over ramp times of 1 to 40 us on the extracted buffer.
+
+   Because the rest current is small against the capacitor, the sensor settles with a time constant of several microseconds, and after a full-range step of 1 us the switch stays closed for 17 to 31 us (ss_hot longest), through the kicks. That was taken from copies of supply_fast_step and supply_fast_step_up run for 60 kicks on the extracted buffer, which gave at most 0.48 mV. An earlier copy of supply_fast_step on the schematic, with the switch forced open 1.2 to 6.4 us after the step, gave 0.18 to 0.47 mV at every corner, so the moment of release costs nothing. The lower threshold still leaves room for ripple: 20 mV at 1 MHz lifts the summed current to at most 2.45 rest currents (ss_cold, schematic), and det stays under 0.5 mV at every corner on the extracted buffer. The old detector had reached 49.2 nA against its 49.1 nA threshold in the same case at ss_cold.
+
+Detector thresholds drifted with the sense pfets out of saturation
+   The first class AB sensor used 2/2 lvt pfets. At ff_hot these carried their few nanoamperes at a VSG of 50 to 60 mV, so the diodes were out of saturation and far from their copies, the bias loop gave 0.43 instead of a third of the sink, and a 20 us ramp (0.018 V/us) went unseen with 1.18 mV at the pin (schematic, scratch ramp bench). Regular pfets raised VSG so far that fall_bias fell to 9 mV at ss_cold and starved the bias sink. Lvt pfets of 1/8 sit above 0.14 V at ff_hot and leave the bias sink 0.23 V at ss_cold.
+
+Sense node lagged a fast step for microseconds
+   With the 1/8 pfets and a comparator for each direction, a rise of 0.36 V in 1 us left the sense node 0.2 V below its new rest 2 us later, because the diode carries only about 150 nA at 0.45 V. The following fall first had to make up that lag, the rise comparator released in the middle of it, and the pin error was 1.41 mV at ff_hot (supply_two_edge, schematic). A single comparator on the sum of both currents now keeps quiet low through the reversal, and quiet recharges on a surplus of only 0.7 rest currents, which holds the switch until the node has settled.
+
 Well diode stalled the transient
    The hold switch's p-well to deep n-well junction was first modelled with the kit's pw2dn parasitic diode. ngspice warned "IKR too small" and took 5 minutes for 0.3 us of the slew run. The junction is reverse-biased and carries nothing, so it is described in a comment and not simulated.
 
@@ -111,6 +132,15 @@ Wiring on Y lowered alpha
 
 Bottom-plate via2 on a square met2 pad
    The first vss and vdd contacts to the detector capacitors' bottom plates put each via2 on a 0.32 um met2 square, which encloses it by 0.06 um on every side. Both decks ask for 0.085 um on two opposite sides (via2.4a in Magic, via2.5 in the kit's KLayout deck, whose message names m3 although the rule measures met2). Each pad is now 0.6 um long.
+
+Contacts on a missing ring line
+   The detector's pfet array has an empty place in its second row. The vdd strap along the array's right edge put contacts where no unit drew a ring, and both decks flagged mcon without li (ct.4 in the KLayout deck, li.3 and li.6 in Magic). The place now holds a dummy tied to its ring.
+
+Unconnected drain split a parallel pair
+   The second fall copy's drain was left off the quiet net, so netgen found 9 nfet_01v8 in the layout against 8 in the schematic. A short track in the upper row of the nfet loads now joins both drains.
+
+Via pad too close to the next track
+   The via on the common-gate pfet's source sat 0.135 um from the fall_sense track above it (met2.2 in Magic, m2.2 in the KLayout deck). The track moved up by 20 nm.
 
 Schematic fault no longer caught
    Once klorefbuffer.toml gives the buffer its layout, every bench simulates the extraction, and the Cbat fault planted in the schematic left every figure unchanged. That fault now belongs to qfg_buffer.toml, where LVS compares the schematic with the layout.
