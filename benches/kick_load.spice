@@ -1,12 +1,12 @@
 * Charge kick load
-.subckt kick_load pin vdd vss tstart=1u
+.subckt kick_load pin vdd vss tstart=1u count=0
 .param period = 1u
 
-* phases
-vphi1 phi1_src vss pulse(0 {vdd} {tstart} 2n 2n 98n {period})
-vphi1b phi1b_src vss pulse({vdd} 0 {tstart} 2n 2n 98n {period})
-vphi2 phi2_src vss pulse(0 {vdd} {tstart+110n} 2n 2n 878n {period})
-vphi2b phi2b_src vss pulse({vdd} 0 {tstart+110n} 2n 2n 878n {period})
+* phases, kicking without end when count is 0
+vphi1 phi1_src vss pulse(0 {vdd} {tstart} 2n 2n 98n {period} {count})
+vphi1b phi1b_src vss pulse({vdd} 0 {tstart} 2n 2n 98n {period} {count})
+vphi2 phi2_src vss pulse(0 {vdd} {tstart+110n} 2n 2n 878n {period} {count})
+vphi2b phi2b_src vss pulse({vdd} 0 {tstart+110n} 2n 2n 878n {period} {count})
 rphi1 phi1_src phi1 100
 rphi1b phi1b_src phi1b 100
 rphi2 phi2_src phi2 100
