@@ -24,14 +24,18 @@ def window_mean(time, out, start, stop):
 
 
 def measure(time, out, phase, delay=600e-9, quiet_window=None):
-    """Worst pin error delay after each dump, from the quiet value before the first kick or in quiet_window."""
+    """Worst pin error delay after each dump, from the quiet value before the first kick or in quiet_window.
+
+    quiet_window lies wholly before the first dump or wholly after the last one.
+    """
     windows = kicks.dump_windows(time, phase)
     if quiet_window is None:
         quiet = kicks.quiet_value(time, out, windows[0][0])
     else:
         start, stop = quiet_window
-        if stop > windows[0][0]:
-            raise ValueError(f"the quiet window ends at {stop * 1e6:.4g} us, after the first kick")
+        if stop > windows[0][0] and start < windows[-1][1]:
+            raise ValueError(f"the quiet window {start * 1e6:.4g} to {stop * 1e6:.4g} us overlaps the kicks, "
+                             f"which run from {windows[0][0] * 1e6:.4g} to {windows[-1][1] * 1e6:.4g} us")
         quiet = window_mean(time, out, start, stop)
     errors = [abs(edges.value_at(time, out, start + delay) - quiet) for start, _ in windows]
     return {"hold_error_mv": max(errors) * 1e3, "kicks": len(windows), "quiet_v": quiet}
@@ -44,7 +48,8 @@ def main(argv=None):
     parser.add_argument("--phase", default="phase")
     parser.add_argument("--delay-ns", type=float, default=600.0)
     parser.add_argument("--quiet-from-us", type=float,
-                        help="start of the window for the pin's quiet value, in place of the 200 ns before the first kick")
+                        help="start of the window for the pin's quiet value, before the first kick or after the last, "
+                             "in place of the 200 ns before the first kick")
     parser.add_argument("--quiet-to-us", type=float, help="end of that window")
     args = parser.parse_args(argv)
 

@@ -226,6 +226,76 @@ def test_hold_error_script_fails_on_a_missing_input(raw_writer, tmp_path, missin
     assert " = " not in result.stdout
 
 
+def moved_pin(taus, depths, shift=2e-3, shift_tau=2e-6, quiet=0.9, first=4e-6, period=1e-6, tail=20e-6):
+    """Pin moved by shift from 3 us with shift_tau, kicked from first, then left quiet for tail."""
+    end = first + period * len(taus) + tail
+    time = numpy.linspace(0, end, int(round(end / 0.5e-9)) + 1)
+    out = numpy.full_like(time, quiet)
+    phase = numpy.zeros_like(time)
+    after = time >= 3e-6
+    out[after] += shift * (1 - numpy.exp(-(time[after] - 3e-6) / shift_tau))
+    for number, (tau, depth) in enumerate(zip(taus, depths)):
+        start = first + number * period
+        kicked = (time >= start) & (time < start + period)
+        out[kicked] -= depth * numpy.exp(-(time[kicked] - start) / tau)
+        phase[(time >= start) & (time < start + 0.88 * period)] = 1.8
+    return time, out, phase
+
+
+def moved_errors(taus, depths, shift=2e-3, shift_tau=2e-6, first=4e-6, period=1e-6):
+    """Each kick's error 600 ns after its dump, from the settled value after the move, in mV."""
+    errors = []
+    for number, (tau, depth) in enumerate(zip(taus, depths)):
+        instant = first + number * period + 600e-9
+        errors.append((depth * math.exp(-600e-9 / tau) + shift * math.exp(-(instant - 3e-6) / shift_tau)) * 1e3)
+    return errors
+
+
+def test_hold_error_from_the_settled_value_after_the_kicks():
+    taus, depths = [150e-9] * 4, [0.056] * 4
+    errors = moved_errors(taus, depths)
+    print(f"hold_error: 2 mV move, quiet value after the kicks, kick errors {[round(e, 3) for e in errors]} mV")
+    time, out, phase = moved_pin(taus, depths)
+    figures = hold_error.measure(time, out, phase, quiet_window=(20e-6, 28e-6))
+    assert figures["hold_error_mv"] == pytest.approx(max(errors), rel=0.01)
+    assert figures["quiet_v"] == pytest.approx(0.902, abs=1e-7)
+    assert figures["kicks"] == 4
+
+    # the value before the move counts the whole shift the other way
+    before = hold_error.measure(time, out, phase, quiet_window=(1e-6, 2e-6))["hold_error_mv"]
+    print(f"hold_error: {before:.3f} mV from the value before the move")
+    assert before == pytest.approx(2 - min(errors) + 2 * 0.056 * math.exp(-4), rel=0.02)
+
+
+@pytest.mark.parametrize("depths", [[0.030, 0.080, 0.050], [0.080, 0.050, 0.030]])
+def test_hold_error_after_the_kicks_picks_the_worst_kick(depths):
+    taus = [200e-9] * 3
+    errors = moved_errors(taus, depths, shift=0.5e-3)
+    print(f"hold_error: kick depths {[round(d * 1e3) for d in depths]} mV, errors {[round(e, 3) for e in errors]} mV")
+    time, out, phase = moved_pin(taus, depths, shift=0.5e-3)
+    figures = hold_error.measure(time, out, phase, quiet_window=(20e-6, 27e-6))
+    assert figures["hold_error_mv"] == pytest.approx(max(errors), rel=0.01)
+
+
+@pytest.mark.parametrize("window", [(6.5e-6, 10e-6), (3e-6, 27e-6), (6.8e-6, 7.5e-6)])
+def test_hold_error_refuses_a_window_over_the_kicks(window):
+    time, out, phase = moved_pin([150e-9] * 3, [0.056] * 3)
+    print(f"hold_error: quiet window {window[0] * 1e6:.3g} to {window[1] * 1e6:.3g} us, kicks 4 to 6.88 us")
+    with pytest.raises(ValueError):
+        hold_error.measure(time, out, phase, quiet_window=window)
+
+
+def test_hold_error_script_reads_a_window_after_the_kicks(raw_writer):
+    taus, depths = [150e-9] * 3, [0.056] * 3
+    time, out, phase = moved_pin(taus, depths)
+    path = raw_writer("moved.raw", {"time": time, "out": out, "phase": phase})
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "hold_error.py"), path,
+                             "--quiet-from-us", "20", "--quiet-to-us", "27"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    print(f"hold_error: printed {printed}")
+    assert float(printed["hold_error_mv"]) == pytest.approx(max(moved_errors(taus, depths)), rel=0.01)
+
 # start-up
 @pytest.mark.parametrize("final", [0.9, -6e-6])
 def test_startup_of_a_known_exponential(final):
