@@ -33,13 +33,22 @@ meas tran pin_end find v(vref) at=199u
 let pin_shift_mv = (pin_end - pin_before) * 1e3
 echo "pin_shift_mv = $&pin_shift_mv"
 
-* time ready and hold after the dip, at 0.55 V because the supply is 1.1 V inside the dip
-meas tran ready_drop when v(xdut.ready)=0.55 fall=last
-meas tran hold_fall when v(xdut.hold)=$&half fall=last
-let ready_drop_us = ready_drop * 1e6
-let hold_release_us = (hold_fall - 86e-6) * 1e6
-echo "ready_drop_us = $&ready_drop_us"
-echo "hold_release_us = $&hold_release_us"
+* find whether ready fell below half the supply inside the dip
+meas tran supply_low min v(vdd) from=80u to=88u
+meas tran ready_low min v(xdut.ready) from=80u to=200u
+let low_half = supply_low / 2
+let ready_held = ready_low gt low_half
+echo "ready_held = $&ready_held"
+
+* time ready and hold after the dip, when ready fell
+if ready_held = 0
+  meas tran ready_drop when v(xdut.ready)=$&low_half fall=last
+  meas tran hold_fall when v(xdut.hold)=$&half fall=last
+  let ready_drop_us = ready_drop * 1e6
+  let hold_release_us = (hold_fall - 86e-6) * 1e6
+  echo "ready_drop_us = $&ready_drop_us"
+  echo "hold_release_us = $&hold_release_us"
+end
 
 * print the load from the device
 let load_pf = @c.xload.xc.c1[c] * 1e12
