@@ -2,19 +2,27 @@
 .subckt bandgap vdd vss ib_ota hold trim3 trim2 trim1 trim0 vbg ready
 
 * mirror the core current, 1.5 uA a unit and 6 uA a branch
-* 3/12 units run at low gm/Id for matching and keep 0.25 V of saturation margin at ss_hot, code 1111
-xma0 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xma1 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xma2 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xma3 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmb0 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmb1 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmb2 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmb3 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmc0 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmc1 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmc2 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmc3 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6/12 units run at low gm/Id for matching. At 1.62 V the core branch's drain sits 0.2 V nearer
+* the supply than the other two, and W/L of 0.5 keeps its output conductance close enough to
+* theirs that vbg moves by 0.5 to 0.9 mV over the supply range.
+xma0 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xma1 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xma2 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xma3 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb0 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb1 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb2 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb3 nb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc0 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc1 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc2 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc3 core gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* set the gate line with a diode of two units, 3 uA
+* The line is referenced to vdd by the diode, so it follows a supply move with the mirror's
+* source-gate voltage held, and the OTA only sets the diode's current.
+xmd0 gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmd1 gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * place the pnp pair, 1:8 in a 3x3 common centroid
 xq1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -119,7 +127,7 @@ xrb_bot23 rb_bot23 rb_bot24 vss sky130_fd_pr__res_high_po w=3 l=45.6
 xrb_bot24 rb_bot24 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
 
 * hold the taps equal
-xota vdd vss tb ta ota_out ib_ota bandgap_ota
+xota vdd vss tb ta ota_out ib_ota pre preb bandgap_ota
 * 1.3 kOhm gate strap
 * It carries no DC current, and the loop testbench drives its injection source across it.
 xrg ota_out gate vss sky130_fd_pr__res_high_po w=1 l=3
@@ -201,10 +209,23 @@ xmdn det core vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 xmrp ready det vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrn ready det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* detect the core above about 0.3 to 0.46 V while ready is low
+* pre holds the OTA's x on its replica until the core is on its way, and ready gates the pull-up,
+* so the pair draws nothing once the core has started.
+xmpp0 pre_1 ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpp1 pre ready pre_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpn0 pre core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpn1 pre core vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbp preb pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpbn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * inject into the diode side while ready is low
 * Current into na alone makes the OTA raise the core current itself, so the loop stays in control
 * and the core does not overshoot into the zero-current state. Pulling the gate node did.
-xmi na ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two 0.42/20 units in series keep the injection near 1 uA, because while it flows the loop
+* settles on a higher core current, and a stronger injector left the core 25 mV high at ff_hot.
+xmi0 inject_1 ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi1 na ready inject_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * filter the output, 790 kOhm and 14 pF
 * During hold the capacitor sits on the core node, where it and R2 set the core's settling.
@@ -234,4 +255,6 @@ cw_tb tb vss 10f
 cw_core core vss 20f
 * estimated wire load
 cw_det det vss 5f
+* estimated wire load
+cw_pre pre vss 5f
 .ends bandgap

@@ -1,5 +1,5 @@
 * Bandgap OTA
-.subckt bandgap_ota vdd vss inp inn out ibias
+.subckt bandgap_ota vdd vss inp inn out ibias pre preb
 
 * take the bias current, 1 uA a unit
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -7,30 +7,17 @@ xmb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=
 xmb2 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb4 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 uA into the pfet bias diode
-xmbp pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mirror to the pfet side
-* W/L of 2 keeps the tail 0.15 V out of triode at ss_cold
+* 0.5 uA into the pfet bias diode, two units in series
+xmbp0 pbias ibias pbias_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp1 pbias_1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* boost the pull-up on supply rises
-* 5 pF on the bias diode adds C dvdd/dt to its current, and the two pull-up units double it. That
-* carries CC and the wiring up with vdd, with margin for an output stage that is still in triode
-* when the supply comes back. A fast fall turns the diode off instead, so the line follows vdd
-* down. Bottom plate on vss.
-xcrise pbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* filter the tail gate towards vdd
-* The tail must not share that boost, or a supply rise would wind x up. The time constant is
-* about 0.5 us. With 1 MOhm the tail stayed off for about 2 us after a dip below 0.5 V.
-xrtail pbias tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=500
-* bottom plate on vdd
-xctail tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* feed the pair, 2 uA tail
-xmt0 tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt1 tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* feed the pair, 1 uA tail
+* W/L of 2 keeps the tail 0.15 V out of triode at ss_cold. The bias diode carries no capacitor,
+* so the tail keeps its current through a fast supply fall.
+xmt0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense the taps, 1600 um2 a side
 * An input offset reaches vbg multiplied by about 13, so each side is 16 units of 10/10.
@@ -75,35 +62,72 @@ xml1 xd xd vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=
 xml2 x xd vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xml3 x xd vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* drive the gate line, 2 uA
-* Short units keep x light. With 8/20 units x carried 5 pF, and after a start or a supply dip
-* the OTA took about 1 us to turn round while these devices went on pulling the gate line down,
-* so the core overshot. 2.8/5 sets x within 3 mV of xd at -40 C and 10 mV at 125 C (tt), as the
-* 8/20 units did within 2 mV, so vbg and its TC stay where they were.
-xms0 out x vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xms1 out x vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xms2 out x vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xms3 out x vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=5 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xmo0 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo1 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink the gate line current, 3.5 uA
+* The sink is the load's 8/20 unit at the load's current density, so x sits on xd while the tail
+* and the core currents keep their ratio. Their temperature coefficients differ, which moves x
+* from 12 mV above xd at -40 C to 20 mV below it at 125 C, divided by the first stage's gain.
+xms0 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms1 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms2 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms3 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms4 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms5 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms6 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms7 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms8 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms9 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms10 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms11 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms12 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms13 out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* compensate
-* 98 kOhm, above 1/gm of the second stage, so the zero lands in the left half-plane
-xrz x zc vss sky130_fd_pr__res_high_po w=1 l=300
-* 4.2 pF, bottom plate on out
-xcc zc out sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+* compensate at x, 9.8 pF and the sink's gates
+* A Miller capacitor onto the gate line would drag x with the supply, so x has its capacitor to vss.
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* feed the supply forward into the mirror diode
-* Equal to CC, it pulls C dvdd/dt out of x through the load mirror, so the Miller integrator
-* moves the gate line with vdd and the core mirror keeps its source-gate voltage. Bottom plate on vdd.
-xcff xd vdd sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+* lift the gate line by its ground capacitance
+* The line's 0.4 pF to vss is charged through the line diode, which would move its source-gate
+* voltage by about 8 mV on a 0.36 V/us supply move. 0.2 pF on a 0.25 uA diode, mirrored twice
+* into the line, supplies that charge on a rise and withholds it on a fall.
+xmls0 lift ibias lift_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmls1 lift_1 ibias lift_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmls2 lift_2 ibias lift_3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmls3 lift_3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlift lift lift vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup0 out lift vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup1 out lift vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclift lift vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* feed the supply forward into x, bottom plate on vdd
+* The pair's n-wells couple a supply step into both drains, and xd, as a diode, moves first.
+* About 30 fF onto x balances the mirror's late response at tt.
+xcff x vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* preset x on a replica of the load until the core starts
+* From 0 V, x charges on the tail in about 10 us, and the loop overshoots once the sink turns on.
+* While pre is high, x is held on eight load units at the load's current density, which sets
+* the gate line between about 0.6 and 1.9 times its final current from ss_cold to ff_hot.
+xmrs0 replica_src pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrs1 replica_src pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrs2 replica_src pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrs3 replica_src pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrss replica preb replica_src vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrd0 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrd1 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrd2 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrd3 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrd4 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrd5 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrd6 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrd7 replica replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpin x pre replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
-cw_out out vss 420f
+cw_out out vss 100f
 * estimated wire load
 cw_x x vss 10f
 * estimated wire load
-cw_tail_gate tail_gate vss 5f
-* estimated wire load, bottom plates on vdd
-cw_bottom vdd vss 500f
+cw_pbias pbias vss 5f
+* estimated wire load
+cw_lift lift vss 5f
 .ends bandgap_ota
