@@ -23,7 +23,7 @@ xload vref 0 mim_load cval=30e-12
 xkick vref vdd 0 kick_load tstart=62u count=20
 
 .control
-save v(vref) v(xkick.phi2) v(vdd) v(xdut.ready) v(xdut.hold)
+save v(vref) v(xkick.phi2) v(vdd) v(xdut.ready) v(xdut.hold) v(xdut.vbg)
 echo "supply_fall: ramp, move at 60 us, kicks from 62 to 82 us, quiet to 100 us"
 tran 5n 100u 0 5n
 
@@ -42,6 +42,15 @@ meas tran pin_before find v(vref) at=59u
 meas tran pin_after avg v(vref) from=95u to=99.9u
 let pin_shift_mv = (pin_after - pin_before) * 1e3
 echo "pin_shift_mv = $&pin_shift_mv"
+
+* split off the bandgap's share, as vbg's widest departure from its settled value over the kicks
+meas tran vbg_after avg v(xdut.vbg) from=95u to=99.9u
+meas tran vbg_high max v(xdut.vbg) from=62.7u to=82u
+meas tran vbg_low min v(xdut.vbg) from=62.7u to=82u
+let vbg_above_mv = (vbg_high - vbg_after) * 1e3
+let vbg_below_mv = (vbg_after - vbg_low) * 1e3
+echo "vbg_above_mv = $&vbg_above_mv"
+echo "vbg_below_mv = $&vbg_below_mv"
 
 * print the load from the device
 let load_pf = @c.xload.xc.c1[c] * 1e12
