@@ -3,7 +3,7 @@ Crossing corners
 
 The sign-off corners pair slow devices with low supply and fast devices with high supply and high temperature. The crossings below are the combinations that the specification's ranges allow and those corners leave out. `make crossings` runs the shortest bench of each block at each of them, outside CI, by rewriting the corner lines of the deck that `signoff sim` writes at tt (scripts/crossings.py). The timer has no bench of its own and is covered by bandgap_startup, which contains it. The buffer's supply-move detector is covered by the two fast supply step benches, run with `python3 scripts/crossings.py BENCH`. Those benches step the supply between 1.62 and 1.98 V whatever the crossing's own supply, so only process, temperature and passives change there.
 
-The figures below come from one run of `make crossings` and of the two fast supply step benches on 2026-12-25, on the circuits of commit 4b3eaa9, with the buffer extracted from its layout and the other blocks as schematics. Every one meets the limit of its row, so no crossing is kept as a row of its own. An overshoot printed as 0.00 mV was under 0.0001 mV.
+The figures below come from one run of `make crossings` and of the two fast supply step benches on 2026-12-25, on the circuits of commit 4b3eaa9, with the buffer extracted from its layout and the other blocks as schematics. The bandgap_tc and bandgap_startup columns were run again with `python3 scripts/crossings.py BENCH` on commit 733b411, after the bandgap's gate line was moved onto a diode. Every one meets the limit of its row, so no crossing is kept as a row of its own. An overshoot printed as 0.00 mV was under 0.0001 mV.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,8 @@ The figures below come from one run of `make crossings` and of the two fast supp
      - 125 C
      - low
      - 10.02
-     - 16.3
-     - 20.44
+     - 27.3
+     - 16.98
      - 0.00
      - 98.2
      - 0.32
@@ -38,8 +38,8 @@ The figures below come from one run of `make crossings` and of the two fast supp
      - -40 C
      - low
      - 10.03
-     - 26.2
-     - 15.82
+     - 30.2
+     - 17.07
      - 0.00
      - 89.7
      - 0.19
@@ -50,8 +50,8 @@ The figures below come from one run of `make crossings` and of the two fast supp
      - 27 C
      - low
      - 10.00
-     - 22.1
-     - 16.63
+     - 27.5
+     - 17.74
      - 0.00
      - 93.8
      - 0.19
@@ -62,8 +62,8 @@ The figures below come from one run of `make crossings` and of the two fast supp
      - 27 C
      - high
      - 10.04
-     - 21.0
-     - 21.24
+     - 25.6
+     - 24.22
      - 0.00
      - 145.6
      - 0.31
@@ -74,8 +74,8 @@ The figures below come from one run of `make crossings` and of the two fast supp
      - -40 C
      - low
      - 10.02
-     - 27.4
-     - 18.08
+     - 25.8
+     - 22.76
      - 0.00
      - 97.3
      - 0.18
