@@ -59,6 +59,28 @@ Filter capacitor slowed the core during hold
 
 The figures with one fix taken out come from scratch copies of the startup, dip and noise decks, run to 160 us where a transient, which are not kept. The 21 mV figure is from the dip bench itself with dip_level set to 0.3 V.
 
+Gate line could not follow a fast supply fall
+   With hold released, a supply fall from 1.98 to 1.62 V in 1 us cleared ready at every corner, so hold closed again. 600 ns after the kicks that followed, the pin was 281.6 mV (tt), 382.1 mV (ss_cold), 179.6 mV (ss_hot) and 86.9 mV (ff_hot) from its settled value. The rise from 1.62 to 1.98 V kept ready high but left 5.2 to 6.1 mV. The line sat on the Miller OTA's output, which moves only as fast as CC takes its charge from x. The feed-forward capacitor into xd had 1 uA to give against the 1.5 uA that CC needs at 0.36 V/us, and the boost capacitor held pbias while vdd fell, so the tail, which followed pbias through 500 kOhm, lost its current for 3 to 4 us. The line then followed vdd only through the mirror's gate capacitance, by about 0.73 of the fall, and the core passed below the ready threshold 0.8 us into it (a probe of the same deck at ss_cold).
+
+   The gate line is now set by a diode of two mirror units from vdd, and the OTA's second stage is an nfet sink into that diode, so the line follows the supply with the mirror's source-gate voltage held. x, now the only high-impedance node, has 9.8 pF to vss, and the tail has its own bias diode with no capacitor. The feed-forward capacitor into xd, the boost capacitor and the tail filter are gone. The tail is 1 uA, half the old one, to pay for the diode, which raised the noise estimate at tt from 171.4 to 208.6 uVrms. The rejection at 10 kHz rose from 40.1 to 44.9 dB over the corners to 46.5 to 53.1 dB. With the fixes in the next three entries, ready stays high through the fall and the rise at every corner. The pin error is 0.48 to 0.93 mV after the rise, and 0.97 mV (tt), 2.58 mV (ss_cold), 2.14 mV (ss_hot) and 0.70 mV (ff_hot) after the fall, where the buffer contributes most of it (see the entry on the buffer's detector below). vbg's own widest departure from its settled value over the kicks is 0.44 to 1.96 mV.
+
+Core branch's output conductance moved vbg with the supply
+   With 3/12 mirror units, vbg moved by 1.4 mV (tt), 0.5 mV (ss_cold), 2.2 mV (ss_hot) and 2.5 mV (ff_hot) between 1.62 and 1.98 V, and by up to 3.6 mV once the OTA of the previous entry was in. The core branch's drain sits 0.2 to 0.37 V nearer vdd than the other two, and at 1.62 V and ss_hot its unit had 3.5 times their output conductance (45.6 nS against 13.2 nS). Behind the 11 us output filter, a shift of that size is still most of the pin's error at the first kicks after a fast supply move. The units are now 6/12, which keeps the same current mismatch at 0.7 times the overdrive, and the shift is 0.45 to 0.82 mV.
+
+Gate line lagged by its own ground capacitance
+   With the diode alone, the line's source-gate voltage moved by 7.5 mV during a 0.36 V/us rise at tt, because its 0.4 pF to vss is charged through the diode, and the core moved by 38 mV. A 0.2 pF capacitor on a 0.25 uA pfet diode, mirrored twice into the line, now supplies that charge on a rise and withholds it on a fall. The core then moves by at most 9 to 24 mV over the corners. A capacitor of about 30 fF from x to vdd balances the common-mode kick that the pair's n-wells give xd, which the mirror passes to x late. Its best value differs by corner (none at ss_cold, 30 fF at tt and the hot corners). About 20 fF gave a lower worst case on the bandgap alone (1.37 mV against 1.68 mV), but errors of 1.0 to 1.4 mV after the rise at tt, ss_hot and ff_hot, where 30 fF gives 0.6 to 1.0 mV.
+
+New OTA started late and overshot
+   From 0 V, x charges on the 1 uA tail into about 13 pF, so ready came 11 to 24 us into the ramp, and once the sink turned on the loop overshot. The core went 150 to 350 mV above its final value. x is now held on a replica of the load, eight 8/20 units on 2 uA from pbias, until the core passes a detector that trips at 0.27 V (ff_hot) to 0.46 V (ss_cold) while ready is low. The replica sets the line's current between about 0.6 and 1.9 times its final value from ss_cold to ff_hot, so holding x until ready instead left the core 36 to 57 mV high at ff_hot. While the 0.42/4 injector flowed, the loop settled on a higher core current and left 25 mV at ff_hot. The injector is now two 0.42/20 units in series. The startup deck shows no overshoot at any corner and 15.7 to 30.9 us to within 0.5%, and bandgap_startup over 10 mismatch samples at ss_cold gives 29.7 to 33.2 us.
+
+Supply dips now ridden through, with the buffer exposed
+   With the gate line on a diode, ready stays high through every dip from 1.1 to 1.5 V at every corner, so hold no longer closes and the buffer rides the dip as a class AB buffer. On the supply's return, its supply-move detector closes the Y switch only after Y has moved (118 mV above VB at tt for a dip to 1.1 V, 94 mV at ff_hot for 1.3 V). At the pin's peak, the pin stood 85 mV above vbg at tt and 67 mV at ff_hot, while vbg was 20 mV and 7 mV below its final value. The dip deck gives overshoots of 47 to 81 mV at tt, 20 to 35 mV at ss_hot from 1.1 to 1.4 V, 27 to 60 mV at ff_hot and at most 14.3 mV at ss_cold. Recovery takes at most 35.7 us (ss_cold, 1.1 V). Before the change, the bandgap collapsed on dips to 1.5 V and lower at tt and restarted, with overshoots of 21 to 124 mV from 1.2 to 1.5 V, and 0 mV at 1.1 V at every corner because hold then held Y. This is not mended in the bandgap.
+
+Buffer's detector missed the fall in the whole circuit
+   In the supply fall deck at ss_cold and ss_hot, the buffer's det stays at 0 V through the fall from 1.98 to 1.62 V, Y sits 107 to 117 mV below VB afterwards and the restoring pair takes about 10 us to bring it back. The pin then stands 2.3 to 4.2 mV from vbg at the first kicks. The buffer's own supply_fast_step deck, which starts from the operating point, holds the switch for 1.81 us at ss_cold. The bandgap's share at those corners is 1.96 mV (ss_cold) and 0.44 mV (ss_hot).
+
+The supply fall, dip, startup, noise and psrr figures in these entries are from ``signoff sim signoff/klorefbuffer.toml BENCH`` runs at each corner on commit 52ca9dc, and the figures before it from the same benches on the circuits of commit 3f4355b. The shifts, the lag, the line voltages and the detector's trip points come from probes of scratch copies of the decks on the bandgap alone, which are not kept.
+
 Buffer
 ------
 
@@ -129,3 +151,9 @@ Noise source without an AC value
 
 Plot names shift with the number of analyses
    buffer_loop read its gmin operating point as op2. A third .ac run renamed that plot op3, and the figure vanished. The bench now reads the current plot.
+
+Dip bench voided when ready held
+   The dip deck timed ready's last fall at 0.55 V. Where ready never fell, as at ss_hot for dips to 1.3 V and above, the measure found nothing and the run was voided, and at ss_cold it found the fall during the start-up ramp. The deck now prints ready_held against half the lowest supply in the dip and times ready and hold only when ready fell.
+
+Quiet window at the record's end
+   A quiet window ending at the last sample of a 100 us record was refused as outside it whenever the time step rounded under 100 us. The supply fall deck takes its settled value from 95 to 99.9 us.
