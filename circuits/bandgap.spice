@@ -2,9 +2,9 @@
 .subckt bandgap vdd vss ib_ota hold trim3 trim2 trim1 trim0 vbg ready
 
 * mirror the core current, 1.5 uA a unit and 6 uA a branch
-* 6/12 units run at low gm/Id for matching. At 1.62 V the core branch's drain sits 0.2 V nearer
-* the supply than the other two, and W/L of 0.5 keeps its output conductance close enough to
-* theirs that vbg moves by 0.5 to 0.9 mV over the supply range.
+* 6/12 units run at low gm/Id for matching. The core branch's drain sits 0.2 to 0.37 V nearer
+* the supply than the other two, and at W/L of 0.5 its unit stays far enough into saturation at
+* 1.62 V that vbg moves by only 0.45 to 0.82 mV over the supply range.
 xma0 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xma1 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xma2 na gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -129,7 +129,8 @@ xrb_bot24 rb_bot24 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
 * hold the taps equal
 xota vdd vss tb ta ota_out ib_ota pre preb bandgap_ota
 * 1.3 kOhm gate strap
-* It carries no DC current, and the loop testbench drives its injection source across it.
+* It carries the line diode's 3 uA, a 4 mV drop, and the loop testbench drives its injection
+* source across it.
 xrg ota_out gate vss sky130_fd_pr__res_high_po w=1 l=3
 
 * build R2 from 27 units and a fill piece
@@ -222,8 +223,8 @@ xmpbn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * inject into the diode side while ready is low
 * Current into na alone makes the OTA raise the core current itself, so the loop stays in control
 * and the core does not overshoot into the zero-current state. Pulling the gate node did.
-* Two 0.42/20 units in series keep the injection near 1 uA, because while it flows the loop
-* settles on a higher core current, and a stronger injector left the core 25 mV high at ff_hot.
+* Two 0.42/20 units in series keep the injection weak, because while it flows the loop settles
+* on a higher core current, and a 0.42/4 injector left the core 25 mV high at ff_hot.
 xmi0 inject_1 ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi1 na ready inject_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

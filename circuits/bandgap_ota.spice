@@ -100,7 +100,7 @@ xclift lift vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feed the supply forward into x, bottom plate on vdd
 * The pair's n-wells couple a supply step into both drains, and xd, as a diode, moves first.
-* About 30 fF onto x balances the mirror's late response at tt.
+* About 30 fF onto x balances the mirror's late response at tt and the hot corners.
 xcff x vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * preset x on a replica of the load until the core starts
