@@ -62,7 +62,7 @@ The figures with one fix taken out come from scratch copies of the startup, dip 
 Gate line could not follow a fast supply fall
    With hold released, a supply fall from 1.98 to 1.62 V in 1 us cleared ready at every corner, so hold closed again. 600 ns after the kicks that followed, the pin was 281.6 mV (tt), 382.1 mV (ss_cold), 179.6 mV (ss_hot) and 86.9 mV (ff_hot) from its settled value. The rise from 1.62 to 1.98 V kept ready high but left 5.2 to 6.1 mV. The line sat on the Miller OTA's output, which moves only as fast as CC takes its charge from x. The feed-forward capacitor into xd had 1 uA to give against the 1.5 uA that CC needs at 0.36 V/us, and the boost capacitor held pbias while vdd fell, so the tail, which followed pbias through 500 kOhm, lost its current for 3 to 4 us. The line then followed vdd only through the mirror's gate capacitance, by about 0.73 of the fall, and the core passed below the ready threshold 0.8 us into it (a probe of the same deck at ss_cold).
 
-   The gate line is now set by a diode of two mirror units from vdd, and the OTA's second stage is an nfet sink into that diode, so the line follows the supply with the mirror's source-gate voltage held. x, now the only high-impedance node, has 9.8 pF to vss, and the tail has its own bias diode with no capacitor. The feed-forward capacitor into xd, the boost capacitor and the tail filter are gone. The tail is 1 uA, half the old one, to pay for the diode, which raised the noise estimate at tt from 171.4 to 208.6 uVrms. The rejection at 10 kHz rose from 40.1 to 44.9 dB over the corners to 46.5 to 53.1 dB. With the fixes in the next three entries, ready stays high through the fall and the rise at every corner. The pin error is 0.48 to 0.93 mV after the rise, and 0.97 mV (tt), 2.58 mV (ss_cold), 2.14 mV (ss_hot) and 0.70 mV (ff_hot) after the fall, where the buffer contributes most of it (see the entry on the buffer's detector below). vbg's own widest departure from its settled value over the kicks is 0.44 to 1.96 mV.
+   The gate line is now set by a diode of two mirror units from vdd, and the OTA's second stage is an nfet sink into that diode, so the line follows the supply with the mirror's source-gate voltage held. x, now the only high-impedance node, has 9.8 pF to vss, and the tail has its own bias diode with no capacitor. The feed-forward capacitor into xd, the boost capacitor and the tail filter are gone. The tail is 1 uA, half the old one, to pay for the diode, and the noise estimate rose from 157 to 187 uVrms over the corners to 191 to 228 uVrms (208.6 uVrms at tt, and 174.5 uVrms in a scratch copy with a 2 uA tail). The rejection at 10 kHz rose from 40.1 to 44.9 dB over the corners to 46.5 to 53.1 dB. With the fixes in the next three entries, ready stays high through the fall and the rise at every corner. The pin error is 0.48 to 0.93 mV after the rise, and 0.97 mV (tt), 2.58 mV (ss_cold), 2.14 mV (ss_hot) and 0.70 mV (ff_hot) after the fall, where the buffer contributes most of it (see the entry on the buffer's detector below). vbg's own widest departure from its settled value over the kicks is 0.44 to 1.96 mV.
 
 Core branch's output conductance moved vbg with the supply
    With 3/12 mirror units, vbg moved by 1.4 mV (tt), 0.5 mV (ss_cold), 2.2 mV (ss_hot) and 2.5 mV (ff_hot) between 1.62 and 1.98 V, and by up to 3.6 mV once the OTA of the previous entry was in. The core branch's drain sits 0.2 to 0.37 V nearer vdd than the other two, and at 1.62 V and ss_hot its unit had 3.5 times their output conductance (45.6 nS against 13.2 nS). Behind the 11 us output filter, a shift of that size is still most of the pin's error at the first kicks after a fast supply move. The units are now 6/12, which keeps the same current mismatch at 0.7 times the overdrive, and the shift is 0.45 to 0.82 mV.
