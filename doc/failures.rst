@@ -82,7 +82,10 @@ Buffer's detector missed the fall in the whole circuit
 Bandgap's share of the pin error after a fast supply move
    On the bandgap alone, vbg's error from its settled value 600 ns after each kick instant of the supply fall deck is at most 0.85 mV (tt), 1.68 mV (ss_cold), 0.77 mV (ss_hot) and 1.03 mV (ff_hot) over the fall and the rise. No change below brought the worst case under 1.29 mV. Without the feed-forward capacitor on x it was 1.81 mV, with 20 fF 1.37 mV, with 8/16 mirror units 1.81 mV and with 6.1 pF in place of 9.8 pF at x 1.82 mV. A pull-down on the line that balances the lift's standing current gave 2.02 mV, a lift at half its current 1.65 mV, and an RC filter of 1 MOhm and 5 pF on the OTA's bias input 1.36 mV, or 1.29 mV with 20 fF on x. With an ideal 5 uA in place of ib_ota, the worst case at ss_cold fell from 1.68 mV to 0.91 mV and the fall alone to 0.48 mV. The bias generator's output moves by about 9% between 1.62 and 1.98 V, and the OTA's tail and lift follow it, so most of what remains at ss_cold comes from outside the bandgap. A mirror cascoded from an ideal bias halved the DC shift but left 1.52 mV.
 
-The supply fall, dip, startup, noise and psrr figures in these entries are from ``signoff sim signoff/klorefbuffer.toml BENCH`` runs at each corner on commit 52ca9dc, and the figures before it from the same benches on the circuits of commit 3f4355b. The shifts, the lag, the line voltages and the detector's trip points come from probes of scratch copies of the decks on the bandgap alone, which are not kept.
+vbg's mismatch spread grew with the new OTA
+   Over 30 mismatch samples of bandgap_startup at ss_cold, vbg's standard deviation rose from 6.9 mV to 9.8 mV (0.881 to 0.920 V). Three times that is about the half-span of the trim code, 28 mV. The cause has not been traced and nothing has been changed for it.
+
+The supply fall, dip, startup, mismatch, noise and psrr figures in these entries are from ``signoff sim signoff/klorefbuffer.toml BENCH`` runs at each corner on commit 52ca9dc, and the figures before it from the same benches on the circuits of commit 3f4355b. The shifts, the lag, the line voltages and the detector's trip points come from probes of scratch copies of the decks on the bandgap alone, which are not kept.
 
 Buffer
 ------
