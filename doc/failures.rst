@@ -79,6 +79,9 @@ Supply dips now ridden through, with the buffer exposed
 Buffer's detector missed the fall in the whole circuit
    In the supply fall deck at ss_cold and ss_hot, the buffer's det stays at 0 V through the fall from 1.98 to 1.62 V, Y sits 107 to 117 mV below VB afterwards and the restoring pair takes about 10 us to bring it back. The pin then stands 2.3 to 4.2 mV from vbg at the first kicks. The buffer's own supply_fast_step deck, which starts from the operating point, holds the switch for 1.81 us at ss_cold. The bandgap's share at those corners is 1.96 mV (ss_cold) and 0.44 mV (ss_hot).
 
+Whole circuit after the detector was redrawn
+   The two entries above were run with the buffer's first supply-move detector. With the class AB sensor described under Buffer, ``signoff sim`` runs of supply_fall and dip on commit 0cc0761 gave these figures. After the fall the pin error is 0.92 mV (tt), 1.50 mV (ss_cold), 0.38 mV (ss_hot) and 0.60 mV (ff_hot), and after the rise 0.39, 1.04, 0.46 and 0.83 mV, so ss_cold still misses the 1 mV row both ways. There vbg itself sits 2.0 mV below its settled value after the fall, which is the bandgap's share of the next entry. The dip overshoot is 5.6 to 18.8 mV over every level and corner, and misses the 18 mV row only at tt and 1.2 V (18.8 mV). A probe of that run shows the peak 0.7 us into the supply's return, while the detector holds Y within 17 mV of VB. With Y held, the first stage must also charge Cbat as X follows a 0.6 V/us rise, and the input error that this current needs appears at the pin. The dip recovery is at most 35.7 us (ss_cold, 1.1 V).
+
 Bandgap's share of the pin error after a fast supply move
    On the bandgap alone, vbg's error from its settled value 600 ns after each kick instant of the supply fall deck is at most 0.85 mV (tt), 1.68 mV (ss_cold), 0.77 mV (ss_hot) and 1.03 mV (ff_hot) over the fall and the rise. No change below brought the worst case under 1.29 mV. Without the feed-forward capacitor on x it was 1.81 mV, with 20 fF 1.37 mV, with 8/16 mirror units 1.81 mV and with 6.1 pF in place of 9.8 pF at x 1.82 mV. A pull-down on the line that balances the lift's standing current gave 2.02 mV, a lift at half its current 1.65 mV, and an RC filter of 1 MOhm and 5 pF on the OTA's bias input 1.36 mV, or 1.29 mV with 20 fF on x. With an ideal 5 uA in place of ib_ota, the worst case at ss_cold fell from 1.68 mV to 0.91 mV and the fall alone to 0.48 mV. The bias generator's output moves by about 9% between 1.62 and 1.98 V, and the OTA's tail and lift follow it, so most of what remains at ss_cold comes from outside the bandgap. A mirror cascoded from an ideal bias halved the DC shift but left 1.52 mV.
 
