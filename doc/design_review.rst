@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reading and hand calculation aga
 Review of the built circuit
 ---------------------------
 
-The circuits as built were reviewed again by reading, because the restoring pair on Y and the bandgap's ready output into the timer had changed the architecture. Each case was then run with `signoff sim` on single benches, and the cases T1 and T3 were mended. The before figures are schematic figures from those runs. The rows that cover each case run in CI at every corner unless the row says otherwise.
+The circuits as built were reviewed again by reading, because the restoring pair on Y and the bandgap's ready output into the timer had changed the architecture. Each case was then run with `signoff sim` on single benches. The before figures are schematic figures from those runs. The rows that cover each case run in CI at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -95,18 +95,18 @@ The circuits as built were reviewed again by reading, because the restoring pair
    * - T1
      - With hold released, a supply step from 1.98 to 1.62 V in 1 us leaves Y 85 to 107 mV below VB, and a step up leaves it 75 to 87 mV above, because the restoring pair moves only 0.1 uA. The pin error 600 ns after the kicks that follow reached 4.53 mV at ss_cold and 5.37 mV at ff_hot on the way down, and 1.76 mV at ff_hot on the way up.
      - serious
-     - A detector senses the slope of vdd alone, through 1 pF MIM capacitors into nA mirrors, and closes a second switch from Y to VB while vdd moves faster than 0.04 to 0.07 V/us and for about 1 us after. The buffer rides the step as the class A follower it is at start-up, and Cbat takes the new supply. Kicks and slews cannot fire it. It adds about 0.2 uA. While Y is held the pin moves 16 to 22 mV during a 1 us step, and it is back within 1 mV 0.3 to 0.7 us after the step ends.
-     - supply_fast_step and supply_fast_step_up, rows supply_fast_step_hold and supply_fast_step_up_hold of the project's own at every corner, with the steps between 1.62 and 1.98 V whatever the corner's supply. The benches also print the detector's peak during kicks and slews.
+     - A detector senses the slope of vdd alone and closes a second switch from Y to VB while the supply moves, so the buffer rides the move as the class A follower it is at start-up and Cbat takes the new supply. Kicks and slews cannot fire it. The first detector fired above 0.04 to 0.07 V/us and had the faults U1 to U3. The detector now in the design is described under U1 to U3.
+     - supply_fast_step and supply_fast_step_up, rows supply_fast_step_hold and supply_fast_step_up_hold of the project's own at every corner, with the steps between 1.62 and 1.98 V whatever the corner's supply.
    * - T2
      - The bandgap rejected supply ripple poorly above about 100 Hz: 17.2 dB at 10 kHz at vbg at tt, against the 45 dB stretch row at the pin.
      - moderate
-     - Not mended at its cause yet. The start-up fix of T3 feeds the supply forward into the OTA's mirror, which raised the rejection at 10 kHz to 40 to 45 dB over the corners. The row is still missed at its worst corner and stays listed in signoff/pending.
+     - Mended with U4. The core mirror's gate line is now set by a diode from vdd, so it follows the supply. In `signoff sim` runs of psrr on commit 52ca9dc the rejection at 10 kHz was 46.5 to 53.1 dB over the corners.
      - psrr, which prints the rejection at the pin and at vbg. Stretch row psrr.
    * - T3
      - The core and the pin overshot on every start, by 126 to 170 mV, and decayed with a time constant near 4 us. After a dip of vdd to 1.1 V for 5 us the pin peaked 229 to 733 mV above its final value. While the core is off the OTA drives the mirror gate line to ground, its 2 uA pull-up rises barely faster than the ramp, and its second stage carried 5.4 pF of gate on the first stage's output, so it took about 1 us to turn round.
      - serious
-     - A 4.2 pF capacitor from vdd into the OTA's mirror diode moves the gate line with the supply, a 5 pF capacitor on the pull-up's bias boosts the pull-up on supply rises while the tail's gate is filtered from that boost, the second-stage units shrank from 8/20 to 2.8/5, and the output filter moved from 500 kOhm and 20 pF to 790 kOhm and 14 pF. No static current was added. Overshoot is now 0 mV on the ramp at every corner and at most 7.1 mV after the dip (ff_hot), where it comes from the buffer during the dip's falling edge.
-     - startup prints overshoot_mv, row startup_overshoot of the project's own at every corner, at most 18 mV. dip (vdd to 1.1 V for 5 us with 1 us edges), rows dip_overshoot (at most 18 mV) and dip_recovery (at most 40 us from the supply's return). The planted fault feedforward_on_x is caught by startup_overshoot.
+     - First mended with supply feed-forward into the OTA's mirror, a boosted pull-up and a smaller second stage, which the review's case U4 then broke. The OTA of U4 replaced them. A replica of the load presets the first stage's output until the core has started, and the start-up injector is weaker, so the start shows no overshoot at any corner.
+     - startup prints overshoot_mv, row startup_overshoot of the project's own at every corner, at most 18 mV. dip (vdd to 1.1 to 1.5 V for 5 us with 1 us edges), rows dip_overshoot (at most 18 mV) and dip_recovery (at most 40 us from the supply's return). The planted fault replica_four_units is caught by startup_overshoot.
    * - T4
      - A trim search after hold release waits behind the output filter, so four trials end about 200 us after hold release, far beyond the 40 us start-up.
      - moderate
@@ -115,5 +115,84 @@ The circuits as built were reviewed again by reading, because the restoring pair
    * - T5
      - It could not be settled by reading whether a dip that stops the bias core without discharging its start-up latch leaves the chip dead.
      - none
-     - None needed. Dips to 0.3, 0.5, 0.7 and 0.9 V for 5 us at tt and ss_cold, run by hand on the dip bench after the T3 fix, all restarted, with the pin within 0.5% 8.0 to 12.4 us after the supply returned and within 0.022 mV of its value before the dip.
-     - dip at 1.1 V in CI. The lower levels were run outside CI (`signoff sim ... dip --at dip_level=...`).
+     - None needed. Dips to 0.3, 0.5, 0.7 and 0.9 V for 5 us at tt and ss_cold, run by hand on the dip bench with the T3 fix of commit 68bc49d, all restarted, with the pin within 0.5% 8.0 to 12.4 us after the supply returned.
+     - dip at 1.1 to 1.5 V in CI. The lower levels were run outside CI (`signoff sim ... dip --at dip_level=...`).
+
+The fixes for T1 and T3 changed the architecture, so a reviewer who had no part in them read the specification, the plan and every netlist, worked cases by hand and ran them with `signoff sim` on scratch copies. The cases U1 to U6 are that review's. Its runs were schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - After every power-up the first detector could not see a supply fall for 34 to 63 us after hold release, because the ramp had dragged its fall-sense node up through its capacitor. A fall 10 us after hold release left Y 85 to 108 mV below VB, and the pin error reached 1.36 (tt), 4.47 (ss_cold), 2.19 (ss_hot) and 5.42 mV (ff_hot).
+     - serious
+     - The detector was redesigned. One sense node on 2 pF is driven back to rest from both sides, by a pfet diode from vdd and by a common-gate pfet into an nfet diode, so a move leaves no memory. Both sense currents reach one comparator node, which fires at about 0.005 to 0.008 V/us. After a full-range step in 1 us it holds Y on VB for 17 to 31 us.
+     - supply_powerup_step, row supply_powerup_step_hold of the project's own at every corner.
+   * - U2
+     - A move in one direction blinded the first detector to the other for about 14 us. A rise followed 2 us later by a 0.28 V fall left the pin error at 1.09 to 3.69 mV, and the mirror case at 1.28 to 1.75 mV.
+     - serious
+     - As U1.
+     - supply_two_edge, row supply_two_edge_hold of the project's own at every corner, both orders.
+   * - U3
+     - Between the restoring pair (about 0.05 V/us) and the first detector's threshold lay a dead band of full-range ramps of about 7 to 20 us, with pin errors up to 2.69 mV (8 us fall, ff_hot).
+     - serious
+     - As U1. The threshold is now below the slope that the restoring pair can follow.
+     - supply_fast_step and supply_fast_step_up with ramp_time of 1, 8, 14, 20, 30 and 40 us, rows supply_ramp_hold and supply_ramp_up_hold of the project's own at every corner.
+   * - U4
+     - On the chip, a supply fall from 1.98 to 1.62 V in 1 us pulled the bandgap's core below its ready threshold at every corner. hold closed again and the pin error after the kicks was 89 to 383 mV. The mirror gate line sat on the Miller OTA's output and followed only about 0.73 of the fall.
+     - serious
+     - The gate line is set by a diode of two mirror units from vdd and driven by an nfet sink from the OTA's first stage, whose output has 9.8 pF to vss. A small lift cancels the line's capacitance to ground. ready now stays high through the move both ways at every corner. The pin error after the move is still 1.50 mV after the fall and 1.04 mV after the rise at ss_cold, where vbg itself moves by about 2 mV. Three attempts on the bandgap's own share are recorded in the design failures, and the row stays listed in signoff/pending.
+     - supply_fall on the whole circuit, rows supply_fall_ready, supply_fall_hold, supply_rise_ready and supply_rise_hold of the project's own at every corner.
+   * - U5
+     - The dip row at 1.1 V passed, but dips to 1.2 to 1.5 V overshot by 21 to 123 mV at tt and up to 66 mV elsewhere, because the core restarted while the supply was still low.
+     - serious
+     - With the OTA of U4 the core rides every dip, and the buffer's detector holds Y on the supply's return. The overshoot is at most 18.8 mV, at tt and 1.2 V, where the first stage must charge Cbat while X follows a 0.6 V/us return. The row stays listed in signoff/pending at that one point.
+     - dip with dip_level of 1.1, 1.2, 1.3, 1.4 and 1.5 V, rows dip_overshoot and dip_recovery at every corner.
+   * - U6
+     - The pending list and the README still gave the rejection figure and the filter values of the first bandgap.
+     - minor
+     - The documents were brought up to date from the CI run that the README names.
+     - none
+
+The redesigned detector and OTA changed the architecture again, and a second reviewer who had no part in them worked cases on them in the same way. Its runs were on commit 0cc0761, schematic unless marked extracted. The cases V1 to V5 are that review's. It found the OTA's loop margins (58.2 to 67.1 degrees and at least 12.8 dB of gain margin over the corners, two crossings and 10 mismatch samples at ff_hot), its headroom at 1.62 V, its preset's hand-over and the detector's behaviour under supply ripple sound. Ripple of up to 40 mV from 100 kHz to 1 MHz fired no detector over 60 mismatch samples at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The detector's rest margin against mismatch was under 3 sigma at -40 C and 1.98 V (2.66 to 2.89 sigma at tt, ss and ff). One of 400 dice at ss, -40 C and 1.98 V rested with det at 0.67 V, which keeps the buffer class A for good.
+     - moderate
+     - PENDING_V1
+     - PENDING_V1_COVER
+   * - V2
+     - A 40 us full-range ramp closes the detector's switch only nominally at ff_hot. Over 60 mismatch samples, 24 never fired on the rise and 6 never on the fall.
+     - minor
+     - None needed for the rows. With the switch disabled, supply_fast_step_up at ff_hot gave 0.73, 0.48 and 0.32 mV for ramps of 20, 30 and 40 us, because the restoring pair follows such ramps. The claim in the design failures was corrected.
+     - supply_ramp_hold and supply_ramp_up_hold at 40 us.
+   * - V3
+     - While the detector holds Y after a supply move, the buffer is class A and both slews fall under 2.5 V/us: 2.29 V/us rising and 2.07 V/us falling at ss_cold on the extracted buffer, with a move 6 to 9 us before the steps.
+     - minor
+     - Stated in the datasheet as an operating mode of 17 to 31 us after a full-range move. Kick settling is not affected.
+     - A datasheet note. No row.
+   * - V4
+     - The design failures said that vbg's mismatch spread grew with the new OTA. A linear estimate gives 10.25 mV sigma at ss_cold for both OTAs, mostly from the core mirror, and 40 Monte Carlo samples gave 9.63 mV (old) and 9.83 mV (new). About 0.5% of dice at ss_cold would sit more than the code's 26 mV reach below 0.9 V.
+     - minor
+     - The note was corrected. The trim reach is kept with the trim search in signoff/pending.
+     - Not covered yet.
+   * - V5
+     - The README and this table still described the first detector.
+     - minor
+     - Both were brought up to date.
+     - none

@@ -85,8 +85,8 @@ Whole circuit after the detector was redrawn
 Bandgap's share of the pin error after a fast supply move
    On the bandgap alone, vbg's error from its settled value 600 ns after each kick instant of the supply fall deck is at most 0.85 mV (tt), 1.68 mV (ss_cold), 0.77 mV (ss_hot) and 1.03 mV (ff_hot) over the fall and the rise. No change below brought the worst case under 1.29 mV. Without the feed-forward capacitor on x it was 1.81 mV, with 20 fF 1.37 mV, with 8/16 mirror units 1.81 mV and with 6.1 pF in place of 9.8 pF at x 1.82 mV. A pull-down on the line that balances the lift's standing current gave 2.02 mV, a lift at half its current 1.65 mV, and an RC filter of 1 MOhm and 5 pF on the OTA's bias input 1.36 mV, or 1.29 mV with 20 fF on x. With an ideal 5 uA in place of ib_ota, the worst case at ss_cold fell from 1.68 mV to 0.91 mV and the fall alone to 0.48 mV. The bias generator's output moves by about 9% between 1.62 and 1.98 V, and the OTA's tail and lift follow it, so most of what remains at ss_cold comes from outside the bandgap. A mirror cascoded from an ideal bias halved the DC shift but left 1.52 mV.
 
-vbg's mismatch spread grew with the new OTA
-   Over 30 mismatch samples of bandgap_startup at ss_cold, vbg's standard deviation rose from 6.9 mV to 9.8 mV (0.881 to 0.920 V). Three times that is about the half-span of the trim code, 28 mV. The cause has not been traced and nothing has been changed for it.
+vbg's mismatch spread was blamed on the new OTA
+   Over 30 mismatch samples of bandgap_startup at ss_cold, vbg's standard deviation read 6.9 mV before the OTA change and 9.8 mV after it, and the change was first taken as the cause. A linear estimate of vbg's sensitivity to every gate's threshold, weighted by the kit's mismatch coefficients, gives 10.25 mV at ss_cold for both OTAs, mostly from the core mirror (6.45 mV from the R0 branch's units alone), and 40 operating-point samples gave 9.63 mV (old) and 9.83 mV (new), in scratch runs of the second review of the built circuit on commit 0cc0761. The 6.9 mV was a low draw. Three times the spread is about the 28 mV half-span of the trim code, so about 0.5% of dice at ss_cold sit beyond the top code's reach. Larger core mirror units would narrow it at the cost of the gate line's capacitance. Nothing has been changed for it yet.
 
 The supply fall, dip, startup, mismatch, noise and psrr figures in these entries are from ``signoff sim signoff/klorefbuffer.toml BENCH`` runs at each corner on commit 52ca9dc, and the figures before it from the same benches on the circuits of commit 3f4355b. The shifts, the lag, the line voltages and the detector's trip points come from probes of scratch copies of the decks on the bandgap alone, which are not kept.
 
@@ -124,7 +124,7 @@ A move in one direction blinded the detector to the next
 Dead band between the restoring pair and the detector
    The restoring pair moves Y at no more than about 0.05 V/us, and holds it within 25 mV of VB only below about 0.012 V/us at ff_hot, while the detector fired only above 0.043 to 0.067 V/us. Full-range ramps of 8 to 20 us fired neither. The worst pin errors were 2.82 mV (ff_hot, 8 us down), 1.29 mV (ff_hot, 8 us up), 1.25 mV (ss_hot, 14 us down) and 1.06 mV (tt, 8 us up), from supply_fast_step and supply_fast_step_up with ramp_time swept, on the extracted buffer of commit 3f4355b. Without the detector switch, ramps of 30 us still gave 0.70 mV at ff_hot and 45 us gave 0.37 mV (schematic, scratch copy of the same bench).
 
-   The comparator now adds the two sense currents and fires when their sum reaches three rest currents, at 2.2 rest currents per 2 pF (0.005 to 0.008 V/us), so a full-range ramp of 40 us still closes the switch at every corner. The same benches give at most 0.31 mV down and 0.50 mV up over ramp times of 1 to 40 us on the extracted buffer.
+   The comparator now adds the two sense currents and fires when their sum reaches three rest currents, at 2.2 rest currents per 2 pF (0.005 to 0.008 V/us), so a full-range ramp of 40 us closes the switch at every corner with nominal devices. Over 60 mismatch samples at ff_hot, 24 never fired on such a rise and 6 never on the fall, but the restoring pair follows ramps that slow, and with the switch disabled a 40 us rise at ff_hot left 0.32 mV. The same benches give at most 0.31 mV down and 0.50 mV up over ramp times of 1 to 40 us on the extracted buffer.
 
    Because the rest current is small against the capacitor, the sensor settles with a time constant of several microseconds, and after a full-range step of 1 us the switch stays closed for 17 to 31 us (ss_hot longest), through the kicks. That was taken from copies of supply_fast_step and supply_fast_step_up run for 60 kicks on the extracted buffer, which gave at most 0.48 mV. An earlier copy of supply_fast_step on the schematic, with the switch forced open 1.2 to 6.4 us after the step, gave 0.18 to 0.47 mV at every corner, so the moment of release costs nothing. The lower threshold still leaves room for ripple: 20 mV at 1 MHz lifts the summed current to at most 2.45 rest currents (ss_cold, schematic), and det stays under 0.5 mV at every corner on the extracted buffer. The old detector had reached 49.2 nA against its 49.1 nA threshold in the same case at ss_cold.
 
