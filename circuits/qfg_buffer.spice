@@ -124,15 +124,15 @@ xrestore_out_1 restore_out restore_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=
 * Three 0.42/20 nfets in series off VB sink 13 to 21 nA over the corners
 * through two diodes of three units each, which sets fall_bias two unit VSG
 * below vdd. Each single unit of the sensor then carries a third of the sink
-* at rest, 4.3 to 7.2 nA, the rest current below. The 1/8 pfets keep VSG
-* above 0.14 V at ff_hot, where a 2/2 lvt pfet sits at 50 mV, out of
+* at rest, 4.3 to 7.2 nA, the rest current below. The 2/16 pfets keep VSG
+* above 0.16 V at ff_hot, where a 2/2 lvt pfet sits at 50 mV, out of
 * saturation and far from its copies.
-xdet_bias_diode_0 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_bias_diode_1 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_bias_diode_2 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_bias_gate_0 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_bias_gate_1 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_bias_gate_2 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_bias_diode_0 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_bias_diode_1 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_bias_diode_2 sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_bias_gate_0 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_bias_gate_1 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_bias_gate_2 fall_bias fall_bias sense_bias vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdet_bias_sink_0 fall_bias ib_vb bias_tail_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdet_bias_sink_1 bias_tail_0 ib_vb bias_tail_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdet_bias_sink_2 bias_tail_1 ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -142,19 +142,19 @@ xdet_bias_sink_2 bias_tail_1 ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=
 * and a fall the common-gate pfet below it, while the other device turns off,
 * so sense is held from both sides and keeps no memory of an earlier move.
 * Regular nfets keep the fall diode saturated at a few nA at ff_hot.
-xdet_rise_diode sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_fall_gate fall_sense fall_bias sense vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_fall_diode_0 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_fall_diode_1 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_fall_diode_2 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_rise_diode sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_fall_gate fall_sense fall_bias sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_fall_diode_0 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_fall_diode_1 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_fall_diode_2 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdet_cap_0 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdet_cap_1 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * carry the rise current to the vss side
-xdet_rise_copy sense_mirror sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_rise_mirror_0 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_rise_mirror_1 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_rise_mirror_2 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_rise_copy sense_mirror sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_rise_mirror_0 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_rise_mirror_1 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_rise_mirror_2 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compare the sum of both currents with three rest currents
 * Each side reaches quiet through a 3:2 mirror, against two bias units. At
@@ -165,12 +165,17 @@ xdet_rise_mirror_2 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1
 * (ss_cold). Afterwards quiet recharges on the surplus of 0.7 rest currents,
 * which holds det across a reversal of the supply while sense still lags the
 * first move.
-xdet_quiet_rise_0 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_quiet_rise_1 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_quiet_fall_0 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_quiet_fall_1 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_quiet_ref_0 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet_quiet_ref_1 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* That surplus is a few nanoamperes in weak inversion, so threshold mismatch
+* decides whether a die rests with det high. The sensor pfets are 2/16 and
+* the mirror nfets 4/2, four times the area of the 1/8 and 1/2 units, which
+* left the margin near 3 sigma at -40 C and 1.98 V. It is now near 5.7 sigma
+* there, and quiet_ref, rise_copy and fall_gate carry most of its spread.
+xdet_quiet_rise_0 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_quiet_rise_1 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_quiet_fall_0 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_quiet_fall_1 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_quiet_ref_0 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_quiet_ref_1 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drive the switch
 * The pfet is off at rest, and 1 um keeps its leakage at ff_hot to 9 nA.

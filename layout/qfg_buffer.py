@@ -31,9 +31,9 @@ UNITS = {
     "pfet_rlarge": "pfet_01v8 w 0.42 l 0.15 guard 1",
     "nfet_hold": "nfet_01v8 w 0.42 l 0.15 guard 1",
     "nfet_0p42x1": "nfet_01v8 w 0.42 l 1 guard 1",
-    "nfet_1x2": "nfet_01v8 w 1 l 2 guard 1",
+    "nfet_4x2": "nfet_01v8 w 4 l 2 guard 1",
     "pfet_0p42x1": "pfet_01v8_lvt w 0.42 l 1 guard 1",
-    "pfet_1x8": "pfet_01v8_lvt w 1 l 8 guard 1",
+    "pfet_2x16": "pfet_01v8_lvt w 2 l 16 guard 1",
     "nfet_0p42x20": "nfet_01v8_lvt w 0.42 l 20 guard 1",
     "nfet_0p84x20": "nfet_01v8_lvt w 0.84 l 20 guard 1",
     "pfet_1x20": "pfet_01v8_lvt w 1 l 20 guard 1",
@@ -327,30 +327,128 @@ def gate_x(block, name):
 
 
 # draw the supply-move detector above the restoring circuit and beside the switches
-def detector(block, base, anchors):
-    # place the nfet loads of the comparator in two rows on the left
+def detector(block, anchors):
+    # place the nfet loads of the comparator in two rows beside the restoring tiers
+    # The quiet outputs sit at the right end, under the risers to the pfet array.
     left_x = 1.0
-    lower = [("xdet_quiet_rise_0", "quiet"), ("xdet_quiet_rise_1", "quiet"),
-             ("xdet_rise_mirror_0", "sense_mirror"), ("xdet_rise_mirror_1", "sense_mirror"),
-             ("xdet_rise_mirror_2", "sense_mirror")]
-    upper = [("xdet_quiet_fall_0", "quiet"), ("xdet_quiet_fall_1", "quiet"),
-             ("xdet_fall_diode_0", "fall_sense"), ("xdet_fall_diode_1", "fall_sense"),
-             ("xdet_fall_diode_2", "fall_sense")]
-    row_h = block.unit("nfet_1x2").size[1]
-    upper_y = base + row_h
-    block.row("nfet_1x2", left_x, base, [
+    lower = [("xdet_rise_mirror_0", "sense_mirror"), ("xdet_rise_mirror_1", "sense_mirror"),
+             ("xdet_rise_mirror_2", "sense_mirror"), ("xdet_quiet_rise_0", "quiet"),
+             ("xdet_quiet_rise_1", "quiet")]
+    upper = [("xdet_fall_diode_0", "fall_sense"), ("xdet_fall_diode_1", "fall_sense"),
+             ("xdet_fall_diode_2", "fall_sense"), ("xdet_quiet_fall_0", "quiet"),
+             ("xdet_quiet_fall_1", "quiet")]
+    row_h = block.unit("nfet_4x2").size[1]
+    low_y = anchors["loads_y"]
+    upper_y = low_y + row_h
+    block.row("nfet_4x2", left_x, low_y, [
         (name, {"left": "vss", "right": drain, "gate": "sense_mirror"}) for name, drain in lower])
-    block.row("nfet_1x2", left_x, upper_y, [
+    block.row("nfet_4x2", left_x, upper_y, [
         (name, {"left": "vss", "right": drain, "gate": "fall_sense"}) for name, drain in upper])
     for name, drain in lower + upper:
         block.strap(name, "left")
         if drain != "quiet":
             block.diode(name, "right", "bottom" if name.startswith("xdet_rise") else "top")
     nfet = {name: block.placed[name]["terminals"] for name, _ in lower + upper}
-    block.ring_strap("vss", left_x, base + 0.3, upper_y + row_h - 0.3)
+    loads_top = upper_y + row_h
+    block.ring_strap("vss", left_x, low_y + 0.3, loads_top - 0.3)
 
-    # stack the bias sink above the loads, fall_bias on the right
-    sink_y = upper_y + row_h + 0.8
+    # join the gates of each row
+    # The upper row's gates meet in a met1 bar, so the risers can cross it in met2.
+    first, last = nfet["xdet_rise_mirror_0"]["bottom"], nfet["xdet_quiet_rise_1"]["bottom"]
+    block.track("sense_mirror", first.center().y, first.left, last.right)
+    first, last = nfet["xdet_fall_diode_0"]["top"], nfet["xdet_quiet_fall_1"]["top"]
+    bar = block.rect("met1", first.left, first.bottom, last.right, first.top)
+    block.metal1.append(("fall_sense", bar))
+
+    # join the quiet outputs of each row
+    quiet_strip = nfet["xdet_quiet_rise_1"]["right"]
+    quiet_x = quiet_strip.center().x
+    for first, last in ((nfet["xdet_quiet_rise_0"]["right"], quiet_strip),
+                        (nfet["xdet_quiet_fall_0"]["right"], nfet["xdet_quiet_fall_1"]["right"])):
+        block.track("quiet", first.bottom + 1.2, first.left - 0.05, last.right + 0.05)
+
+    # place the pfets in four rows of three in one n-well on vdd, above the loads
+    # The inner ring lines carry sense_bias, sense and fall_bias as met1 columns.
+    base = max(anchors["base"], loads_top + 1.6)
+    array_x = 1.8
+    unit_w, unit_h = block.unit("pfet_2x16").size
+    rows = [
+        [("xdet_quiet_ref_0", "vdd", "quiet", "sense_bias"), ("xdet_quiet_ref_1", "vdd", "quiet", "sense_bias"),
+         ("xdet_rise_copy", "vdd", "sense_mirror", "sense")],
+        [("xdet_fall_gate", "sense", "fall_sense", "fall_bias"), ("xdet_rise_diode", "vdd", "sense", "sense"),
+         ("dummy_det", None, None, None)],
+        [("xdet_bias_diode_0", "vdd", "sense_bias", "sense_bias"), ("xdet_bias_diode_1", "vdd", "sense_bias", "sense_bias"),
+         ("xdet_bias_diode_2", "vdd", "sense_bias", "sense_bias")],
+        [("xdet_bias_gate_0", "fall_bias", "sense_bias", "fall_bias"),
+         ("xdet_bias_gate_1", "fall_bias", "sense_bias", "fall_bias"),
+         ("xdet_bias_gate_2", "fall_bias", "sense_bias", "fall_bias")]]
+    row_y = [base + index * unit_h for index in range(len(rows))]
+    for y, entries in zip(row_y, rows):
+        block.row("pfet_2x16", array_x, y, [
+            (name, {"left": source, "right": drain, "gate": gate} if source else {})
+            for name, source, drain, gate in entries])
+        for name, source, _, _ in entries:
+            if source == "vdd":
+                block.strap(name, "left")
+    block.diode("xdet_rise_diode", "right")
+    for index in range(3):
+        block.diode(f"xdet_bias_diode_{index}", "right")
+        block.diode(f"xdet_bias_gate_{index}", "left")
+    pfet = {name: block.placed[name]["terminals"] for entries in rows for name, _, _, _ in entries}
+    array_end = array_x + 3 * unit_w
+    array_top = row_y[-1] + unit_h
+    bias_x, sense_x = array_x + unit_w, array_x + 2 * unit_w
+    block.ring_strap("vdd", array_x, base + 0.3, array_top - 0.3)
+    block.ring_strap("vdd", array_end, base + 0.3, array_top - 0.3)
+    feed_y = base - 0.5
+    block.column("vdd", array_end, feed_y - 0.16, base + 0.5)
+    block.track("vdd", feed_y, anchors["vdd"] - 0.16, array_end + 0.16)
+    block.rect("nwell", array_x - 0.265, base - 0.265, array_end + 0.265, array_top + 0.265)
+
+    # rise from the loads to the array
+    # Each riser ends on its own row before the next one's track crosses it:
+    # quiet lowest and rightmost, then sense_mirror, then fall_sense.
+    quiet_y = row_y[0] + 1.2
+    mirror_y = row_y[0] + 2.3
+    fall_y = row_y[1] + 1.2
+    mirror_x = nfet["xdet_rise_mirror_2"]["right"].center().x
+    fall_x = nfet["xdet_fall_diode_1"]["right"].center().x
+    block.jumper("quiet", quiet_x, quiet_strip.bottom + 1.04, quiet_y + 0.16)
+    block.jumper("sense_mirror", mirror_x, low_y + 1.0, mirror_y + 0.16)
+    block.jumper("fall_sense", fall_x, upper_y + 1.0, fall_y + 0.16)
+    outlet_x = array_end + 0.6
+    block.track("quiet", quiet_y, quiet_x - 0.16, outlet_x + 0.16)
+    block.track("sense_mirror", mirror_y, mirror_x - 0.16, pfet["xdet_rise_copy"]["right"].right + 0.05)
+    block.track("fall_sense", fall_y, fall_x - 0.16, pfet["xdet_fall_gate"]["right"].right + 0.05)
+
+    # join sense_bias through its column
+    # A met1 bar joins the reference gates across the ring line, clear of the risers.
+    refs = pfet["xdet_quiet_ref_0"]["bottom"]
+    block.rect("met1", refs.left, refs.bottom, pfet["xdet_quiet_ref_1"]["bottom"].left + 0.05, refs.top)
+    strips = []
+    for name in ("xdet_bias_diode_0", "xdet_bias_gate_0"):
+        strip = pfet[name]["right"]
+        strips.append(strip.center().y)
+        block.track("sense_bias", strip.center().y, strip.left - 0.05, array_end - 0.4)
+    block.column("sense_bias", bias_x, refs.bottom, strips[-1] + 0.16)
+
+    # join sense through its column to the rise copy's gate and the capacitor island
+    sense_y = row_y[1] + 2.3
+    fall_gate = pfet["xdet_fall_gate"]["left"]
+    block.track("sense", sense_y, fall_gate.left - 0.05, sense_x + 0.16)
+    copy_pad = pfet["xdet_rise_copy"]["top"]
+    block.rect("met1", sense_x, copy_pad.bottom, copy_pad.left + 0.05, copy_pad.top)
+    block.column("sense", sense_x, copy_pad.bottom, sense_y + 0.16)
+
+    # join fall_bias through its column to the common gate and the bias gates
+    gate_pad = pfet["xdet_fall_gate"]["top"]
+    bias_pad = pfet["xdet_bias_gate_0"]["bottom"]
+    block.track("fall_bias", gate_pad.center().y, gate_pad.left + 0.1, sense_x + 0.16)
+    block.track("fall_bias", bias_pad.center().y, bias_pad.left + 0.1, pfet["xdet_bias_gate_2"]["bottom"].right)
+    block.column("fall_bias", sense_x, gate_pad.center().y - 0.16, bias_pad.center().y + 0.16)
+
+    # stack the bias sink above the array, fall_bias on the right
+    sink_y = array_top + 1.6
     column = [("xdet_bias_sink_0", {"left": "bias_tail_0", "right": "fall_bias"}),
               ("xdet_bias_sink_1", {"left": "bias_tail_0", "right": "bias_tail_1"}),
               ("xdet_bias_sink_2", {"left": "vss", "right": "bias_tail_1"})]
@@ -369,101 +467,23 @@ def detector(block, base, anchors):
     block.jumper("bias_tail_1", strip_x, sink["xdet_bias_sink_1"]["right"].center().y - 0.16,
                  sink["xdet_bias_sink_2"]["right"].center().y + 0.16)
 
+    # bring fall_bias up from the bias gates to the sink
+    riser_x = 16.0
+    sink_strip = sink["xdet_bias_sink_0"]["right"]
+    block.jumper("fall_bias", riser_x, bias_pad.center().y - 0.16, sink_strip.center().y + 0.16)
+    block.track("fall_bias", sink_strip.center().y, riser_x - 0.16, sink_strip.right + 0.05)
+
     # feed VB to the sink gates from above
     vb_x = left_x + 10.0
     top_y = top + 0.57
     block.track("ib_vb", top_y, anchors["ib_vb"] - 0.16, vb_x + 0.16)
     block.jumper("ib_vb", vb_x, sink["xdet_bias_sink_0"]["bottom"].center().y - 0.16, top_y + 0.16)
 
-    # place the pfets in four rows of three in one n-well on vdd
-    # The inner ring lines carry sense_bias and sense as met1 columns.
-    array_x = 24.0
-    unit_w, unit_h = block.unit("pfet_1x8").size
-    rows = [
-        [("xdet_quiet_ref_0", "vdd", "quiet", "sense_bias"), ("xdet_quiet_ref_1", "vdd", "quiet", "sense_bias"),
-         ("xdet_rise_copy", "vdd", "sense_mirror", "sense")],
-        [("xdet_fall_gate", "sense", "fall_sense", "fall_bias"), ("xdet_rise_diode", "vdd", "sense", "sense"),
-         ("dummy_det", None, None, None)],
-        [("xdet_bias_diode_0", "vdd", "sense_bias", "sense_bias"), ("xdet_bias_diode_1", "vdd", "sense_bias", "sense_bias"),
-         ("xdet_bias_diode_2", "vdd", "sense_bias", "sense_bias")],
-        [("xdet_bias_gate_0", "fall_bias", "sense_bias", "fall_bias"),
-         ("xdet_bias_gate_1", "fall_bias", "sense_bias", "fall_bias"),
-         ("xdet_bias_gate_2", "fall_bias", "sense_bias", "fall_bias")]]
-    row_y = [base + index * unit_h for index in range(len(rows))]
-    for y, entries in zip(row_y, rows):
-        block.row("pfet_1x8", array_x, y, [
-            (name, {"left": source, "right": drain, "gate": gate} if source else {})
-            for name, source, drain, gate in entries])
-        for name, source, _, _ in entries:
-            if source == "vdd":
-                block.strap(name, "left")
-    block.diode("xdet_rise_diode", "right")
-    for index in range(3):
-        block.diode(f"xdet_bias_diode_{index}", "right")
-        block.diode(f"xdet_bias_gate_{index}", "left")
-    pfet = {name: block.placed[name]["terminals"] for entries in rows for name, _, _, _ in entries}
-    array_end = array_x + 3 * unit_w
-    array_top = row_y[-1] + unit_h
-    bias_x, sense_x = array_x + unit_w, array_x + 2 * unit_w
-    block.ring_strap("vdd", array_x, base + 0.3, array_top - 0.3)
-    block.ring_strap("vdd", array_end, base + 0.3, array_top - 0.3)
-    block.column("vdd", array_end, anchors["feed_y"] - 0.16, base + 0.5)
-    block.track("vdd", anchors["feed_y"], anchors["vdd"] - 0.16, array_end + 0.16)
-    # Join the array's n-well to the restoring tail's, because the gap between
-    # them is under the 1.27 um n-well spacing.
-    block.rect("nwell", array_x - 0.265, base - 0.265, array_end + 0.265, array_top + 0.265)
-    block.rect("nwell", array_x - 0.265, anchors["tier_well"][1], anchors["tier_well"][0], base)
-
-    # run quiet and sense_mirror from the array to the loads in the lower row
-    quiet_y, mirror_y = base + 1.07, base + 1.59
-    first_quiet = nfet["xdet_quiet_rise_0"]["right"]
-    first_mirror = nfet["xdet_rise_mirror_0"]["right"]
-    block.track("quiet", quiet_y, first_quiet.left - 0.05, anchors["quiet_x"] + 0.16)
-    block.track("sense_mirror", mirror_y, first_mirror.left - 0.05, pfet["xdet_rise_copy"]["right"].right + 0.05)
-    block.track("sense_mirror", nfet["xdet_quiet_rise_0"]["bottom"].center().y,
-                nfet["xdet_quiet_rise_0"]["bottom"].left, nfet["xdet_rise_mirror_2"]["bottom"].right)
-    block.jumper("quiet", first_quiet.center().x, quiet_y - 0.16, upper_y + 0.785 + 0.4)
-    block.track("quiet", upper_y + 0.98, first_quiet.left - 0.05, nfet["xdet_quiet_fall_1"]["right"].right + 0.05)
-
-    # run fall_sense from the common-gate pfet to the upper row
-    fall_y = base + 4.07
-    first_fall = nfet["xdet_fall_diode_0"]["right"]
-    block.track("fall_sense", fall_y, first_fall.left - 0.05, pfet["xdet_fall_gate"]["right"].right + 0.05)
-    block.track("fall_sense", nfet["xdet_quiet_fall_0"]["top"].center().y,
-                nfet["xdet_quiet_fall_0"]["top"].left, nfet["xdet_fall_diode_2"]["top"].right)
-
-    # join sense_bias through its column
-    refs = pfet["xdet_quiet_ref_0"]["bottom"].center().y
-    block.track("sense_bias", refs, pfet["xdet_quiet_ref_0"]["bottom"].left, pfet["xdet_quiet_ref_1"]["bottom"].right)
-    strips = []
-    for name in ("xdet_bias_diode_0", "xdet_bias_gate_0"):
-        strip = pfet[name]["right"]
-        strips.append(strip.center().y)
-        block.track("sense_bias", strip.center().y, strip.left - 0.05, array_end - 0.4)
-    block.column("sense_bias", bias_x, refs - 0.16, strips[-1] + 0.16)
-
-    # join sense through its column to the rise copy's gate and the capacitor island
-    sense_y = row_y[1] + 0.88
-    block.track("sense", sense_y, array_x - 0.4, sense_x + 0.16)
-    copy_pad = pfet["xdet_rise_copy"]["top"]
-    block.track("sense", copy_pad.center().y, sense_x - 0.16, copy_pad.right)
-    block.column("sense", sense_x, copy_pad.center().y - 0.16, sense_y + 0.16)
-
-    # join fall_bias through the gap column to the sink, the gates and the common gate
-    gap_x = array_x - 0.8
-    gate_pad = pfet["xdet_fall_gate"]["top"]
-    bias_pad = pfet["xdet_bias_gate_0"]["bottom"]
-    sink_strip = sink["xdet_bias_sink_0"]["right"]
-    block.track("fall_bias", gate_pad.center().y, gap_x - 0.16, gate_pad.left + 0.5)
-    block.track("fall_bias", bias_pad.center().y, gap_x - 0.16, pfet["xdet_bias_gate_2"]["bottom"].right)
-    block.track("fall_bias", sink_strip.center().y, sink_strip.left - 0.05, gap_x + 0.16)
-    block.column("fall_bias", gap_x, gate_pad.center().y - 0.16, bias_pad.center().y + 0.16)
-
     # lay the sense capacitors over the detector, bottom plates down on vss
     # The top-plate island sits in the 3.2 um gap between the capacitors, on
     # the sense track, 1.2 um from both bottom plates (capm.2b). A met3 bar
     # joins the bottom plates well below the island.
-    cap_y = base - 8.4
+    cap_y = anchors["cap_y"]
     first_cap = block.place("mim_detector", "xdet_cap_0", 0.0, cap_y)
     second_x = first_cap["w"] + 3.2
     block.place("mim_detector", "xdet_cap_1", second_x, cap_y)
@@ -479,35 +499,35 @@ def detector(block, base, anchors):
     # place the inverter between the hold track and the switch's keep-out
     # Its output strip lines up with the switch gate, so det drops straight onto it.
     switch = anchors["switch"]
-    low_y = anchors["hold_track"] + 0.8
-    high_y = anchors["well_top"] + WELL_KEEPOUT + 0.47
+    inv_low = anchors["hold_track"] + 0.8
+    inv_high = anchors["well_top"] + WELL_KEEPOUT + 0.47
     det_left = switch["terminals"]["top"].center().x - 1.86
-    block.place("nfet_0p42x1", "xdet_inv_n", det_left, low_y, {"left": "vss", "right": "det", "gate": "quiet"})
-    block.place("pfet_0p42x1", "xdet_inv_p", det_left, high_y, {"left": "vdd", "right": "det", "gate": "quiet"})
+    block.place("nfet_0p42x1", "xdet_inv_n", det_left, inv_low, {"left": "vss", "right": "det", "gate": "quiet"})
+    block.place("pfet_0p42x1", "xdet_inv_p", det_left, inv_high, {"left": "vdd", "right": "det", "gate": "quiet"})
     for name in ("xdet_inv_n", "xdet_inv_p"):
         block.strap(name, "left")
     inverter = {name: block.placed[name]["terminals"] for name in ("xdet_inv_n", "xdet_inv_p")}
-    block.ring_strap("vss", det_left, low_y + 0.3, low_y + 1.69)
-    block.track("vss", low_y + 0.5, anchors["stack_ring"] - 0.16, det_left + 0.16)
-    block.ring_strap("vdd", det_left, high_y + 0.3, high_y + 1.78)
-    block.track("vdd", high_y + 1.3, anchors["vdd"] - 0.16, det_left + 0.16)
-    block.rect("nwell", det_left - 0.265, high_y - 0.265, det_left + 2.43 + 0.265, high_y + 2.345)
+    block.ring_strap("vss", det_left, inv_low + 0.3, inv_low + 1.69)
+    block.track("vss", inv_low + 0.5, anchors["stack_ring"] - 0.16, det_left + 0.16)
+    block.ring_strap("vdd", det_left, inv_high + 0.3, inv_high + 1.78)
+    block.track("vdd", inv_high + 1.3, anchors["vdd"] - 0.16, det_left + 0.16)
+    block.rect("nwell", det_left - 0.265, inv_high - 0.265, det_left + 2.43 + 0.265, inv_high + 2.345)
 
-    # join the gates with a met1 bar, and bring quiet down the right edge to the top pad
+    # join the gates with a met1 bar, and bring quiet up the right edge to the array
     low, high = inverter["xdet_inv_n"]["top"], inverter["xdet_inv_p"]["bottom"]
     bar = block.rect("met1", max(low.left, high.left), low.bottom, min(low.right, high.right), high.top)
     block.metal1.append(("quiet", bar))
     top_pad = inverter["xdet_inv_p"]["top"]
-    block.track("quiet", top_pad.center().y, top_pad.left, anchors["quiet_x"] + 0.16)
-    block.jumper("quiet", anchors["quiet_x"], top_pad.center().y - 0.16, quiet_y + 0.16)
+    block.track("quiet", top_pad.center().y, top_pad.left, outlet_x + 0.16)
+    block.jumper("quiet", outlet_x, top_pad.center().y - 0.16, quiet_y + 0.16)
 
     # drop det onto the switch gate
     # It runs in met1 below the inverter, where it crosses the hold track.
     det_x = inverter["xdet_inv_n"]["right"].center().x
     block.jumper("det", det_x, anchors["hold_track"] + 0.5, inverter["xdet_inv_p"]["right"].center().y + 0.16)
-    block.column("det", det_x, switch["terminals"]["top"].bottom, low_y)
+    block.column("det", det_x, switch["terminals"]["top"].bottom, inv_low)
     block.label("met1", "det", det_x, anchors["well_top"] - 0.5)
-    return {"top": top_y + 0.16, "vss_top": top - 0.3}
+    return {"top": top_y + 0.16, "vss_top": top - 0.3, "feed_y": feed_y}
 
 
 def draw(block):
@@ -740,11 +760,11 @@ def draw(block):
     block.rect("nwell", xa - 0.265, y6 + 13.2 - 0.265, stack_ring + 0.265, level + 0.265)
 
     # supply-move detector
-    base = level + 1.6
-    reach = detector(block, base, {
+    # Its nfet loads fill the corner above the restoring pair, left of the tiers.
+    reach = detector(block, {
         "ib_vb": left["ib_vb"], "vss": left["vss"], "vdd": right["vdd"], "stack_ring": stack_ring,
-        "tier_well": (stack_ring + 0.265, level), "switch": switch, "hold_track": hold_track,
-        "well_top": well["y"] + well["h"], "feed_y": base - 0.5, "quiet_x": 53.0})
+        "loads_y": pair_y + 2 * pair_h + 1.65, "base": level + 1.6, "cap_y": level - 6.8,
+        "switch": switch, "hold_track": hold_track, "well_top": well["y"] + well["h"]})
 
     # channel columns
     ports = {"ib_vb": (0.5, reach["top"]),
@@ -755,7 +775,7 @@ def draw(block):
         block.label("met1", net, left[net], bottom + 0.2)
     block.column("tail", left["tail"], y1 + 2.84, y2 + 9.57 + 5.66)
     block.label("met1", "tail", left["tail"], y1 + 4.0)
-    block.column("vdd", right["vdd"], y3 + 0.3, base - 0.34)
+    block.column("vdd", right["vdd"], y3 + 0.3, reach["feed_y"] + 0.16)
     block.label("met1", "vdd", right["vdd"], level - 1.2)
     block.column("vout", right["vout"], vout_low - 0.16, y5 + 2.26)
     block.label("met1", "vout", right["vout"], vout_low + 0.5)
