@@ -144,17 +144,17 @@ xdet_bias_sink_2 bias_tail_1 ib_vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=
 * Regular nfets keep the fall diode saturated at a few nA at ff_hot.
 xdet_rise_diode sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdet_fall_gate fall_sense fall_bias sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_fall_diode_0 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_fall_diode_1 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_fall_diode_2 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_fall_diode_0 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_fall_diode_1 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_fall_diode_2 fall_sense fall_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdet_cap_0 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdet_cap_1 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * carry the rise current to the vss side
 xdet_rise_copy sense_mirror sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet_rise_mirror_0 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_rise_mirror_1 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_rise_mirror_2 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_rise_mirror_0 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_rise_mirror_1 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_rise_mirror_2 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compare the sum of both currents with three rest currents
 * Each side reaches quiet through a 3:2 mirror, against two bias units. At
@@ -166,14 +166,16 @@ xdet_rise_mirror_2 sense_mirror sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4
 * which holds det across a reversal of the supply while sense still lags the
 * first move.
 * That surplus is a few nanoamperes in weak inversion, so threshold mismatch
-* decides whether a die rests with det high. The sensor pfets are 2/16 and
-* the mirror nfets 4/2, four times the area of the 1/8 and 1/2 units, which
-* left the margin near 3 sigma at -40 C and 1.98 V. It is now near 5.7 sigma
-* there, and quiet_ref, rise_copy and fall_gate carry most of its spread.
-xdet_quiet_rise_0 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_quiet_rise_1 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_quiet_fall_0 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_quiet_fall_1 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* decides whether a die rests with det high. The sensor pfets are 2/16, four
+* times the area of 1/8 units, and the mirror nfets 2/2, twice that of 1/2
+* units. The smaller units left the margin near 3 sigma at -40 C and 1.98 V,
+* and these hold it near 5 sigma. Larger nfets would narrow it further, but
+* their gates load fall_sense and sense_mirror and delay the firing in a fast
+* step.
+xdet_quiet_rise_0 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_quiet_rise_1 quiet sense_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_quiet_fall_0 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_quiet_fall_1 quiet fall_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdet_quiet_ref_0 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdet_quiet_ref_1 quiet sense_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

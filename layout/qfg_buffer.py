@@ -31,7 +31,7 @@ UNITS = {
     "pfet_rlarge": "pfet_01v8 w 0.42 l 0.15 guard 1",
     "nfet_hold": "nfet_01v8 w 0.42 l 0.15 guard 1",
     "nfet_0p42x1": "nfet_01v8 w 0.42 l 1 guard 1",
-    "nfet_4x2": "nfet_01v8 w 4 l 2 guard 1",
+    "nfet_2x2": "nfet_01v8 w 2 l 2 guard 1",
     "pfet_0p42x1": "pfet_01v8_lvt w 0.42 l 1 guard 1",
     "pfet_2x16": "pfet_01v8_lvt w 2 l 16 guard 1",
     "nfet_0p42x20": "nfet_01v8_lvt w 0.42 l 20 guard 1",
@@ -337,12 +337,12 @@ def detector(block, anchors):
     upper = [("xdet_fall_diode_0", "fall_sense"), ("xdet_fall_diode_1", "fall_sense"),
              ("xdet_fall_diode_2", "fall_sense"), ("xdet_quiet_fall_0", "quiet"),
              ("xdet_quiet_fall_1", "quiet")]
-    row_h = block.unit("nfet_4x2").size[1]
+    row_h = block.unit("nfet_2x2").size[1]
     low_y = anchors["loads_y"]
     upper_y = low_y + row_h
-    block.row("nfet_4x2", left_x, low_y, [
+    block.row("nfet_2x2", left_x, low_y, [
         (name, {"left": "vss", "right": drain, "gate": "sense_mirror"}) for name, drain in lower])
-    block.row("nfet_4x2", left_x, upper_y, [
+    block.row("nfet_2x2", left_x, upper_y, [
         (name, {"left": "vss", "right": drain, "gate": "fall_sense"}) for name, drain in upper])
     for name, drain in lower + upper:
         block.strap(name, "left")
@@ -763,7 +763,7 @@ def draw(block):
     # Its nfet loads fill the corner above the restoring pair, left of the tiers.
     reach = detector(block, {
         "ib_vb": left["ib_vb"], "vss": left["vss"], "vdd": right["vdd"], "stack_ring": stack_ring,
-        "loads_y": pair_y + 2 * pair_h + 1.65, "base": level + 1.6, "cap_y": level - 6.8,
+        "loads_y": pair_y + 2 * pair_h + 1.65, "base": level + 2.0, "cap_y": level - 6.8,
         "switch": switch, "hold_track": hold_track, "well_top": well["y"] + well["h"]})
 
     # channel columns
