@@ -174,8 +174,8 @@ The redesigned detector and OTA changed the architecture again, and a second rev
    * - V1
      - The detector's rest margin against mismatch was under 3 sigma at -40 C and 1.98 V (2.66 to 2.89 sigma at tt, ss and ff). One of 400 dice at ss, -40 C and 1.98 V rested with det at 0.67 V, which keeps the buffer class A for good.
      - moderate
-     - PENDING_V1
-     - PENDING_V1_COVER
+     - The sensor pfets went from 1/8 to 2/16 and the comparator's mirror nfets from 1/2 to 2/2, which keeps every ratio and the firing threshold. On commit 20b3a38, detector_rest at 1.98 V gives the margin's spread over its mean as 0.16 (tt), 0.19 (ss_cold), 0.14 (ss_hot) and 0.13 (ff_hot) over 100 samples, 5.4 to 7.6 standard deviations. The same bench gave 0.28 to 0.35 at ss_cold with the old sizes. A 1 us full-range step down now fires the detector 0.1 to 0.19 us later, and the switch holds Y for up to 32.2 us after the step (31.1 us before). The causes and the rejected sizes are in the design failures.
+     - detector_rest, rows detector_rest_margin (spread over mean at most 0.25 over 100 samples at tt and ss_cold, vdd 1.98 V) and detector_rest_off (det under 100 mV in every sample) of the project's own.
    * - V2
      - A 40 us full-range ramp closes the detector's switch only nominally at ff_hot. Over 60 mismatch samples, 24 never fired on the rise and 6 never on the fall.
      - minor

@@ -137,6 +137,15 @@ Sense node lagged a fast step for microseconds
 Well diode stalled the transient
    The hold switch's p-well to deep n-well junction was first modelled with the kit's pw2dn parasitic diode. ngspice warned "IKR too small" and took 5 minutes for 0.3 us of the slew run. The junction is reverse-biased and carries nothing, so it is described in a comment and not simulated.
 
+Supply-move detector could rest with det high
+   At rest, quiet holds a surplus of only a few nanoamperes. The two 3:2 mirrors sink about 1.3 rest currents against the two reference units, and about 1.5 at 1.98 V with quiet held at half the supply. Every current in that balance comes from a device in weak or moderate inversion, so threshold mismatch decides whether a die rests with det high, which keeps the buffer class A for good. With 1/8 lvt pfets and 1/2 nfet mirror units, a linear estimate from the kit's threshold mismatch coefficients put the margin at 2.7 standard deviations at ss_cold and 1.98 V, 3.2 at tt, 3.8 at ss_hot and 4.0 at ff_hot. The two reference pfets gave 29% of its variance, the rise copy 14%, the common-gate pfet 12%, the four mirror outputs on quiet 22% and the six mirror diodes 15%. The rise diode cancels, because it sets both the sense node and its copy's gate. The pfets work near moderate inversion, but their mismatch coefficient (10.9 mV um) is three times that of the nfets (3.4 mV um). detector_rest, run on the circuits and layout of commit c978573 in three draws of 100 samples at ss_cold, gave a spread over mean of 0.28, 0.35 and 0.34 (3.1 standard deviations over the 300 dice), and one die rested with det high, at a margin of -0.18 nA.
+
+   The sensor pfets are now 2/16 and the mirror nfets 2/2. Every ratio, the rest current and the firing threshold (5.3 to 8.3 mV/us at 1.98 V, from the rest and firing currents of the estimate) stay as they were, and the estimate gives 4.8 standard deviations at ss_cold, 5.8 at tt, 6.9 at ss_hot and 7.3 at ff_hot. detector_rest on commit 20b3a38 gives 0.19, 0.18 and 0.18 at ss_cold in the same three draws (5.5 standard deviations over the 300 dice, least margin 1.45 nA), and 0.16 at tt, 0.14 at ss_hot and 0.13 at ff_hot with the row's own draw. The pfets alone at 2/16 would reach 3.7 standard deviations. 1/8 nfets would also have trimmed the mirror outputs' drain-voltage gain, but the firing current rises with the rest margin, and at ff_hot the threshold reached 9.1 mV/us, above the 9 mV/us of a 40 us full-range ramp. 4/2 nfets (commit c9f42b9) gave 5.7 standard deviations, but their gates on fall_sense and sense_mirror delayed det in a 1 us full-range step down by 0.2 to 0.34 us.
+
+   The larger gates still slow the detector a little. In a 1 us step down, det now rises 0.85 to 1.15 us after the step starts, against 0.74 to 0.98 us before, and after a 1 us step either way it holds Y for 18.5 to 32.2 us after the step ends, against 16.9 to 31.1 us (ss_hot longest). Every ramp of 1 to 40 us in supply_fast_step and supply_fast_step_up still fires it at every corner. Their pin errors are at most 0.38 mV down (ff_hot, 1 us) and 0.47 mV up (ss_hot, 40 us), against 0.31 and 0.50 mV before at those corners. The quiescent current and both slews of buffer_slew are unchanged.
+
+   The estimate shifts a 1 mV source in series with each detector gate in turn, with quiet held at half the supply, on the schematic. The firing and hold times come from copies of supply_fast_step and supply_fast_step_up with an 80 us record, on the extracted buffer of each commit. Neither kind of scratch deck is kept. The other figures are from ``signoff sim`` runs of each bench at each corner.
+
 Buffer layout
 -------------
 
