@@ -11,6 +11,17 @@ xtail_1 tail ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xtail_2 tail ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_3 tail ib_amp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* lift the tail while the supply rises
+* About 2 pF of pfet gate from vdd pushes 1.2 uA into ib_amp on a 0.6 V/us
+* rise, so the tail carries about 2.4 uA more while the detector holds Y and
+* the pair must charge Cbat and CC as X follows the supply. The larger gm
+* cuts the input error that shows at the pin as the supply returns from a
+* dip. A fall takes the same share off for its duration, and at rest the
+* gates carry nothing.
+xtail_lift_0 vdd ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=8 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xtail_lift_1 vdd ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=8 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xtail_lift_2 vdd ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=8 ad=3.045 as=3.045 pd=21.58 ps=21.58
+
 * sense the input
 * gm/Id of about 20 keeps VGS near 0.58 V at ss_cold, and 0.15 V of input
 * switches the pair fully. Two units a side (32 um2) hold the offset down.

@@ -38,6 +38,7 @@ UNITS = {
     "nfet_0p84x20": "nfet_01v8_lvt w 0.84 l 20 guard 1",
     "pfet_1x20": "pfet_01v8_lvt w 1 l 20 guard 1",
     "pfet_4x16": "pfet_01v8_lvt w 4 l 16 topc 0 guard 1",
+    "pfet_10p5x8": "pfet_01v8_lvt w 10.5 l 8 guard 1",
     # The generator's lmin of 1.65 um is lowered to draw the one-um link.
     "res_link": "res_generic_po w 0.5 l 1 lmin 1 guard 1",
     "res_zero": "res_high_po_0p35 l 10 guard 1",
@@ -51,6 +52,9 @@ WELLS = {"dnwell_hold": (6.73, 5.56)}
 
 TRACK = 0.32
 GRID = 0.005
+
+# x of the met2 riser that carries ib_amp to the tail lift capacitors
+LIFT_X = 54.0
 
 # An n-well must stay 4.5 um from the deep n-well of the Y switches, whose
 # top edge is at y = 53.54, so the detector's inverters start above it.
@@ -507,7 +511,7 @@ def detector(block, base, anchors):
     block.jumper("det", det_x, anchors["hold_track"] + 0.5, inverter["xdet_inv_p"]["right"].center().y + 0.16)
     block.column("det", det_x, switch["terminals"]["top"].bottom, low_y)
     block.label("met1", "det", det_x, anchors["well_top"] - 0.5)
-    return {"top": top_y + 0.16, "vss_top": top - 0.3}
+    return {"top": top_y + 0.16, "vss_top": top - 0.3, "array": (array_x, array_top, array_end)}
 
 
 def draw(block):
@@ -528,7 +532,7 @@ def draw(block):
         ("tail_2", tail), ("bias_1", bias), ("tail_3", tail), ("dummy_t1", {})])
     block.diode("bias_0", "left")
     block.diode("bias_1", "left")
-    block.track("ib_amp", y1 + 0.51, left["ib_amp"] - 0.16, x1 - 2.0)
+    block.track("ib_amp", y1 + 0.51, left["ib_amp"] - 0.16, LIFT_X + 0.16)
     block.track("tail", y1 + 3.0, left["tail"] - 0.16, x1 - 2.0)
     block.track("vss", y1 + 7.0, left["vss"] - 0.16, x1 + 0.16)
     block.ring_strap("vss", x1, y1 + 0.3, y1 + 9.27)
@@ -745,6 +749,24 @@ def draw(block):
         "ib_vb": left["ib_vb"], "vss": left["vss"], "vdd": right["vdd"], "stack_ring": stack_ring,
         "tier_well": (stack_ring + 0.265, level), "switch": switch, "hold_track": hold_track,
         "well_top": well["y"] + well["h"], "feed_y": base - 0.5, "quiet_x": 53.0})
+
+    # tail lift capacitors on top of the detector's pfet array
+    # The units share the array's ring lines and n-well. ib_amp climbs the
+    # right edge in met2 from the tail row to their gate pads.
+    lift_x, lift_y, lift_end = reach["array"]
+    lift = [(f"xtail_lift_{index}", {"left": "vdd", "right": "vdd", "gate": "ib_amp"}) for index in range(3)]
+    block.row("pfet_10p5x8", lift_x, lift_y, lift)
+    for name, _ in lift:
+        block.strap(name, "left")
+        block.strap(name, "right")
+    lift_h = block.unit("pfet_10p5x8").size[1]
+    lift_top = lift_y + lift_h
+    block.ring_strap("vdd", lift_x, lift_y + 0.3, lift_top - 0.3)
+    block.ring_strap("vdd", lift_end, lift_y + 0.3, lift_top - 0.3)
+    block.rect("nwell", lift_x - 0.265, lift_y, lift_end + 0.265, lift_top + 0.265)
+    gate_y = block.placed["xtail_lift_0"]["terminals"]["top"].center().y
+    block.track("ib_amp", gate_y, block.placed["xtail_lift_0"]["terminals"]["top"].left, LIFT_X + 0.16)
+    block.jumper("ib_amp", LIFT_X, y1 + 0.35, gate_y + 0.16)
 
     # channel columns
     ports = {"ib_vb": (0.5, reach["top"]),
