@@ -137,6 +137,140 @@ Sense node lagged a fast step for microseconds
 Well diode stalled the transient
    The hold switch's p-well to deep n-well junction was first modelled with the kit's pw2dn parasitic diode. ngspice warned "IKR too small" and took 5 minutes for 0.3 us of the slew run. The junction is reverse-biased and carries nothing, so it is described in a comment and not simulated.
 
+Input error on the supply's return from a dip
+   The dip deck overshot by 18.8 mV at tt for a dip to 1.2 V, against the 18 mV row, and by 18.0 mV for 1.3 V. A probe of a scratch copy of the deck puts the peak 0.69 us into the supply's return. vbg is then 9.4 mV below its final value, so the buffer's own error is 28.2 mV. The detector holds Y within 21 mV of VB through the return. X follows the supply at about 0.7 V/us, so the first stage must charge Cbat with 1.5 uA, which the switch passes from Y into VB, and CC with another 1.5 uA. The input error that steers these 3 uA of the 12 uA tail into X appears at the pin. A dip to 1.1 V returns faster and leaves the pin 30.9 mV above vbg, but vbg is then 21.7 mV low and the peak is 9.2 mV. At 1.3 V the buffer's error is 21.6 mV and vbg is 3.7 mV low. vbg sags less after a shallower dip, while the buffer's error falls only with the slope of the return, so 1.2 and 1.3 V are the worst levels.
+
+   A 300 kOhm resistor in series with the detector's switch lets Y follow part of X's rise, so Mn pulls the pin down during the return. It overshot by 23.2 mV at ff_hot and 1.1 V, and it left Y 47 to 66 mV from VB 1 us after a full-range step, so supply_fast_step and supply_fast_step_up gave up to 1.86 and 1.89 mV (ss_cold). With 100 kOhm, supply_fast_step_up gave 2.76 mV at ss_hot.
+
+   A 1.5 pF capacitor through 100 kOhm from the mirror node to vss makes the load diode carry the capacitor's current while the supply moves, and the load copies it into X. It met the dip row, but it slows the mirror on a large step, so the slew at ss_cold fell from 2.92 to 2.69 V/us rising and from 3.07 to 2.88 V/us falling, a cut in the class AB boost. With 2 pF and 50 kOhm the rising slew fell to 2.57 V/us, and ff_hot at 1.1 V overshot by 17.2 mV because the capacitor also pulls X down during the fall, before the detector closes. Switched in by det, it overshot by 33.9 mV at ss_cold and 1.1 V, from the charge that its floating plate took before det rose. A separate pfet diode on its own 1 pF, copied three times into X against matched sinks, overshot by at most 14.8 mV, but after a fall its node lagged and the copies withheld their standing current of about 0.3 uA from X, and supply_fast_step gave 3.45 mV at ss_cold.
+
+   The design now lifts the tail while the supply rises. Three pfet gates of 10.5/8 um from vdd onto ib_amp, about 2 pF, push about 1.2 uA into the bias diode on a 0.6 V/us rise, and the tail rises from 11.7 to 14.1 uA during the return at tt. At 1.2 V the buffer's error falls to 24.8 mV and the peak to 15.3 mV. The capacitors carry nothing at rest, and a fall takes the same share off the tail only while it lasts. A 2 pF MIM capacitor in their place gave figures within 0.8 mV of theirs. A rectified form, a 1 pF sense node mirrored 20:1 into the tail, overshot by at most 11.0 mV, but it added about 2 uA of standing tail current that every fall withheld, and supply_fall at tt rose from 0.92 to 1.10 mV. The capacitors are drawn on top of the detector's pfet array, in its n-well, and ib_amp reaches them in met2 along the block's right edge, which adds about 580 um2 to the block.
+
+   .. list-table:: Dip overshoot in mV, from dip_level 1.1 to 1.5 V
+      :header-rows: 1
+
+      * - Corner
+        - Circuit
+        - 1.1
+        - 1.2
+        - 1.3
+        - 1.4
+        - 1.5
+      * - tt
+        - before
+        - 9.2
+        - 18.8
+        - 18.0
+        - 14.6
+        - 11.1
+      * - tt
+        - 300 kOhm in the hold path
+        - 11.8
+        - 2.3
+        - 1.7
+        - 2.7
+        - 2.5
+      * - tt
+        - mirror node capacitor
+        - 12.4
+        - 11.1
+        - 11.6
+        - 9.4
+        - 7.2
+      * - tt
+        - tail lift
+        - 6.1
+        - 15.3
+        - 15.7
+        - 13.2
+        - 10.4
+      * - ss_cold
+        - before
+        - 8.7
+        - 5.6
+        - 11.2
+        - 11.5
+        - 5.7
+      * - ss_cold
+        - 300 kOhm in the hold path
+        - 9.0
+        - 6.0
+        - 1.9
+        - 0.9
+        - 1.0
+      * - ss_cold
+        - mirror node capacitor
+        - 11.0
+        - 8.0
+        - 6.2
+        - 8.0
+        - 3.8
+      * - ss_cold
+        - tail lift
+        - 9.1
+        - 6.0
+        - 9.8
+        - 10.7
+        - 5.5
+      * - ss_hot
+        - before
+        - 9.8
+        - 16.5
+        - 14.6
+        - 10.3
+        - 5.6
+      * - ss_hot
+        - 300 kOhm in the hold path
+        - 7.8
+        - 0.1
+        - 0.3
+        - 1.5
+        - 0.9
+      * - ss_hot
+        - mirror node capacitor
+        - 6.1
+        - 9.6
+        - 9.3
+        - 6.6
+        - 3.6
+      * - ss_hot
+        - tail lift
+        - 6.8
+        - 14.4
+        - 13.5
+        - 9.8
+        - 5.5
+      * - ff_hot
+        - before
+        - 5.8
+        - 6.3
+        - 13.7
+        - 15.6
+        - 14.1
+      * - ff_hot
+        - 300 kOhm in the hold path
+        - 23.2
+        - 17.2
+        - 12.0
+        - 7.6
+        - 4.6
+      * - ff_hot
+        - mirror node capacitor
+        - 14.1
+        - 13.3
+        - 12.2
+        - 10.9
+        - 9.6
+      * - ff_hot
+        - tail lift
+        - 1.4
+        - 3.7
+        - 12.1
+        - 14.5
+        - 13.4
+
+   The figures before the change are from ``signoff sim signoff/klorefbuffer.toml`` runs of the extracted buffer on commit c978573, whose circuits are those of commit 5d2509d. The resistor, the mirror node capacitor, their variants and the other forms of the lift ran in scratch copies of the decks on that commit's extracted buffer, with the new devices added to the netlist, which are not kept. The tail lift's figures are from ``signoff sim`` runs of its own layout on commit f34926f. There the dip recovery is at most 35.7 us (ss_cold, 1.1 V) as before, the quiescent power at tt is 234.06 uW as before, and buffer_slew, buffer_kick, buffer_loop, supply_fast_step, supply_fast_step_up, supply_two_edge, supply_powerup_step and supply_fall moved by under 0.03 mV, 0.04 V/us, 0.2 ns and 0.1 degree at every corner. supply_fall still misses its rows at ss_cold (1.50 mV after the fall, 1.04 mV after the rise), as it did before.
+
 Buffer layout
 -------------
 
