@@ -152,7 +152,7 @@ The fixes for T1 and T3 changed the architecture, so a reviewer who had no part 
    * - U5
      - The dip row at 1.1 V passed, but dips to 1.2 to 1.5 V overshot by 21 to 123 mV at tt and up to 66 mV elsewhere, because the core restarted while the supply was still low.
      - serious
-     - With the OTA of U4 the core rides every dip, and the buffer's detector holds Y on the supply's return. The overshoot is at most 18.8 mV, at tt and 1.2 V, where the first stage must charge Cbat while X follows a 0.6 V/us return. The row stays listed in signoff/pending at that one point.
+     - With the OTA of U4 the core rides every dip, and the buffer's detector holds Y on the supply's return. That left 18.8 mV at tt and 1.2 V, where the first stage must charge Cbat while X follows a 0.6 V/us return. Gate capacitors from vdd onto the buffer's tail bias now raise the tail during the return, and the overshoot at tt is at most 15.7 mV (1.3 V, ``signoff sim`` of dip on commit 743a920).
      - dip with dip_level of 1.1, 1.2, 1.3, 1.4 and 1.5 V, rows dip_overshoot and dip_recovery at every corner.
    * - U6
      - The pending list and the README still gave the rejection figure and the filter values of the first bandgap.
