@@ -17,39 +17,53 @@ The buffer's output stage is what sets the design apart. A class A Miller buffer
 
 ## Results
 
-The figures come from one CI run (`bash .ci/run` on a fresh clone, 2026-12-25, commit 7b53e34), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. That run predates the buffer's layout, so every figure in it is a schematic figure.
+The figures come from one CI run (`bash .ci/run` on a fresh clone, 2026-12-25, commit d7d7a4b), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. Every bench that holds the buffer simulates its extraction from the drawn layout (Source "extracted buffer"), and the bias generator, bandgap and timer are always schematics. signoff's own table calls such a run "met on the schematic", because not every block is drawn.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Rising slew, 0.3 V step into 32 pF | at least 2.5 V/us | 3.02 V/us | ss_cold | schematic |
-| Falling slew, 0.3 V step into 32 pF | at least 2.5 V/us | 3.32 V/us | ss_cold | schematic |
-| Settling after the 2 pF kick, to 1 mV | at most 600 ns | 146 ns | ss_hot | schematic |
-| Phase margin, 10 pF | at least 55 deg | 79.1 deg | ff_hot | schematic |
-| Phase margin, 32 pF | at least 55 deg | 63.4 deg | ff_hot | schematic |
-| Temperature coefficient, mid code, untrimmed | at most 60 ppm/C | 28.9 ppm/C | ss | schematic |
-| Offset, 3 sigma of 30 samples | at most 12 mV | 3.68 mV | tt | schematic |
-| Start-up, 10 us ramp, pin within 0.5% | at most 40 us | 27.6 us | ff_hot | schematic |
-| Quiescent power | at most 300 uW | 233.9 uW | tt | schematic |
-| Whole circuit, pin error 600 ns after each kick, tt alone | at most 1 mV | 0.088 mV | tt | schematic |
-| Whole circuit, pin error 600 ns after each kick | at most 1 mV | 0.105 mV | ff_hot | schematic |
-| Bandgap OTA loop phase margin | at least 55 deg | 61.8 deg | ff_hot | schematic |
+| Rising slew, 0.3 V step into 32 pF | at least 2.5 V/us | 2.94 V/us | ss_cold | extracted buffer |
+| Falling slew, 0.3 V step into 32 pF | at least 2.5 V/us | 3.08 V/us | ss_cold | extracted buffer |
+| Settling after the 2 pF kick, to 1 mV | at most 600 ns | 151 ns | ss_hot | extracted buffer |
+| Phase margin, 10 pF | at least 55 deg | 85.3 deg | ff_hot | extracted buffer |
+| Phase margin, 32 pF | at least 55 deg | 66.6 deg | ff_hot | extracted buffer |
+| Temperature coefficient, mid code, untrimmed | at most 60 ppm/C | 30.3 ppm/C | ff_hot | schematic |
+| Offset, 3 sigma of 30 samples | at most 12 mV | 5.90 mV | tt | extracted buffer |
+| Start-up, 10 us ramp, pin within 0.5% | at most 40 us | 30.9 us | ss_cold | extracted buffer |
+| Quiescent power | at most 300 uW | 234.1 uW | tt | extracted buffer |
+| Whole circuit, pin error 600 ns after each kick, tt alone | at most 1 mV | 0.012 mV | tt | extracted buffer |
+| Whole circuit, pin error 600 ns after each kick | at most 1 mV | 0.044 mV | ss_hot | extracted buffer |
+| Bandgap OTA loop phase margin | at least 55 deg | 58.8 deg | ff_hot | schematic |
 | Bias generator start-up, within 1% | at most 40 us | 10.0 us | ff_hot | schematic |
-| Bandgap start-up, within 0.5% | at most 40 us | 27.7 us | ff_hot | schematic |
-| Supply rejection at 10 kHz (stretch) | at least 45 dB | 15.2 dB, missed | ss_cold | schematic |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 188 uVrms, missed | ff_hot | schematic |
+| Bandgap start-up, within 0.5% | at most 40 us | 30.8 us | ss_cold | schematic |
+| Supply rejection at 10 kHz (stretch) | at least 45 dB | 46.5 dB | ff_hot | extracted buffer |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 228 uVrms, missed | ff_hot | extracted buffer |
 
-The project adds rows of its own for cases found when the plan was reviewed (doc/design_review.rst).
+The project adds rows of its own for cases found when the plan and the built circuit were reviewed (doc/design_review.rst). The supply moves run between 1.62 and 1.98 V at every corner, whatever the corner's own supply.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Bandgap start-up over 10 mismatch samples | at most 40 us | 38.4 us | ss_cold | schematic |
-| Second power-up after 1 ms off | at most 40 us | 27.6 us | ff_hot | schematic |
-| Pin error after a step from 1.98 to 1.62 V | at most 1 mV | 0.016 mV | tt | schematic |
-| Supply power after that step | at least 165 uW | 205.8 uW | tt | schematic |
-| Pin error after a step from 1.62 to 1.98 V | at most 1 mV | 0.053 mV | tt | schematic |
-| Supply power after that step | at most 300 uW | 263.4 uW | tt | schematic |
+| Bandgap start-up over 10 mismatch samples | at most 40 us | 33.2 us | ss_cold | schematic |
+| Second power-up after 1 ms off | at most 40 us | 28.3 us | ss_cold | extracted buffer |
+| Pin overshoot after the 10 us power-up ramp | at most 18 mV | 0.15 mV | tt | extracted buffer |
+| Pin overshoot after a 5 us dip to 1.1 to 1.5 V | at most 18 mV | 15.7 mV | tt, 1.3 V | extracted buffer |
+| Recovery after that dip, pin within 0.5% | at most 40 us | 35.7 us | ss_cold, 1.1 V | extracted buffer |
+| Pin error after a slow step from 1.98 to 1.62 V, tt | at most 1 mV | 0.021 mV | tt | extracted buffer |
+| Supply power after that step | at least 165 uW | 206.3 uW | tt | extracted buffer |
+| Pin error after a slow step from 1.62 to 1.98 V, tt | at most 1 mV | 0.019 mV | tt | extracted buffer |
+| Supply power after that step | at most 300 uW | 263.2 uW | tt | extracted buffer |
+| Pin error after a 1 to 40 us fall from 1.98 to 1.62 V, buffer and bias generator | at most 1 mV | 0.37 mV | ff_hot, 1 us | extracted buffer |
+| Pin error after a 1 to 40 us rise from 1.62 to 1.98 V, buffer and bias generator | at most 1 mV | 0.47 mV | ss_hot, 40 us | extracted buffer |
+| Pin error after a 1 us fall 10 us after hold release, buffer and bias generator | at most 1 mV | 0.21 mV | ss_hot | extracted buffer |
+| Pin error after two opposite 1 us moves 2 us apart, buffer and bias generator | at most 1 mV | 0.43 mV | ss_hot | extracted buffer |
+| Bandgap ready held through a 1 us fall and a 1 us rise | held | held | every corner | extracted buffer |
+| Pin error after a 1 us fall, whole circuit | at most 1 mV | 1.50 mV, missed | ss_cold | extracted buffer |
+| Pin error after a 1 us rise, whole circuit | at most 1 mV | 1.04 mV, missed | ss_cold | extracted buffer |
+| Detector's rest margin, spread over mean, 100 samples at 1.98 V | at most 0.25 | 0.19 | ss_cold | extracted buffer |
+| Detector's output at rest, every one of 100 samples at 1.98 V | at most 100 mV | 0.15 mV | tt | extracted buffer |
 
-Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the trim-search logic with its bench, reset test and OpenROAD flow, the planted circuit fault that moves a figure of the model, and the planted logic fault. The stretch rows for supply rejection and noise are missed, as the tables show.
+The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output moves by up to 2 mV because the bias generator's currents follow the supply. Both are listed in signoff/pending with the attempts made on them, which the design failures record under Bandgap.
+
+Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the trim-search logic with its bench, reset test and OpenROAD flow, the planted circuit fault that moves a figure of the model, and the planted logic fault. The noise stretch row is missed, as the table shows.
 
 ## Ports
 
@@ -69,16 +83,16 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 | Block | Contents | Supply current at tt |
 |---|---|---|
 | bias_gen | weak-inversion beta multiplier on res_high_po, latch start-up with no static current, cascoded pfet_01v8_lvt output mirrors (ib_ota 5 uA, ib_amp 6 uA, ib_vb 4 uA, ib_tmr 0.5 uA) | 25.5 uA |
-| bandgap_ota | two-stage Miller OTA, pfet_01v8_lvt input pair, nulling resistor | about 10 uA, counted in the bandgap's figure |
-| bandgap | Banba core with pnp_05v5 at 1:8, split R1 with the OTA on the taps, start-up with a ready output, four trim switches, 500 kOhm and 20 pF output filter that hold bypasses | 29.1 uA with its OTA, beside ib_ota |
-| qfg_buffer | nfet_01v8_lvt pair with pfet_01v8_lvt mirror load, pfet_01v8_lvt source over 16 nfet sink units, Cbat, Rlarge, a 0.1 uA restoring pair on Y, hold switch, 2 pF Miller capacitor with nulling resistor | 77.7 uA |
-| startup_timer | 0.1 uA into a 1.7 pF MIM capacitor, cleared while the bandgap is not ready, inverter chain | 1 uA |
+| bandgap_ota | pfet_01v8_lvt input pair on a 1 uA tail with an nfet_01v8 mirror load, an nfet sink that drives the core's gate line through a diode from vdd, 9.8 pF from x to vss, a lift for the line's own capacitance, and a replica of the load that presets x until the core starts | counted in the bandgap's figure |
+| bandgap | Banba core with pnp_05v5 at 1:8 and 6/12 mirror units, split R1 with the OTA on the taps, start-up with a ready output, four trim switches, 790 kOhm and 14 pF output filter that hold bypasses | 24.2 uA with its OTA, beside ib_ota |
+| qfg_buffer | nfet_01v8_lvt pair with pfet_01v8_lvt mirror load, pfet_01v8_lvt source over 16 nfet sink units, Cbat, Rlarge, a 0.1 uA restoring pair on Y, hold switch, supply-move detector with its own switch on Y, tail lift from vdd, 2 pF Miller capacitor with nulling resistor | 79.8 uA |
+| startup_timer | 0.1 uA into a 1.7 pF MIM capacitor, cleared while the bandgap is not ready, inverter chain | 0.5 uA |
 
-The supply currents were read from single-bench runs at tt while each block was designed, not from the CI run. The whole circuit's 233.9 uW at tt is the CI figure in the results table.
+The supply currents are averages from 100 to 120 us of a copy of the CI run's startup deck at tt (commit d7d7a4b), with each block on its own 0 V source. They add up to 130.0 uA, the 234.1 uW of the results table.
 
-At power-up the timer holds Y on VB and bypasses the bandgap's filter, so the buffer starts as a class A follower of the unfiltered output. The bandgap's ready output keeps the timer cleared until its core has passed 0.65 V, so that every power-up, including one after a short supply dip, gets its whole hold time. The timer then releases hold about 13 us later at tt.
+At power-up the timer holds Y on VB and bypasses the bandgap's filter, so the buffer starts as a class A follower of the unfiltered output. The bandgap's ready output keeps the timer cleared until its core has passed 0.65 V, so that every power-up, including one after a short supply dip, gets its whole hold time. The timer then releases hold about 13 us later at tt. The OTA's gate line sits on a diode from vdd, so the core follows a supply move within a few millivolts and ready stays high through every dip down to 1.1 V.
 
-Once hold is released, Cbat holds the voltage between X and Y, so a slow supply move would take gate drive from both output devices. A pfet pair on a 0.1 uA tail compares Y with VB and drives Y back with a time constant near 10 us. Its current is too small to move Y noticeably during a slew or a kick, so the class AB boost is kept.
+Once hold is released, Cbat holds the voltage between X and Y, so a supply move would take gate drive from both output devices. A pfet pair on a 0.1 uA tail compares Y with VB and drives Y back with a time constant near 10 us. Its current is too small to move Y noticeably during a slew or a kick, so the class AB boost is kept. A faster move is caught by the supply-move detector, which closes a second switch from Y to VB while vdd moves faster than about 0.005 to 0.008 V/us. It senses vdd alone, on a 2 pF node held from vdd by a pfet diode and from below by a common-gate pfet, and a comparator adds both sense currents against three rest currents, so kicks and slews never fire it. After a full-range move in 1 us it holds Y for 18.5 to 32.2 us (80 us copies of the two fast supply step benches, extracted buffer, commit 20b3a38). In that window the buffer is the class A follower it is at start-up, and its slews at ss_cold fall to 2.29 V/us rising and 2.07 V/us falling, under the 2.5 V/us of the slew rows, while its kick settling is unchanged (design review, case V3, extracted buffer, commit 0cc0761). Three pfet gates from vdd onto the tail's bias diode raise the tail by about 2.4 uA while the supply rises, which keeps the input error small while the first stage charges Cbat and CC on the supply's return from a dip.
 
 ## Layout
 
@@ -86,7 +100,7 @@ The buffer is the only drawn block. layout/qfg_buffer.py has Magic's device gene
 
 ![Buffer layout](doc/img/qfg_buffer_layout.png)
 
-The block is 52.8 um wide and 90.5 um tall. CC and Cbat fill the lower 46.6 um, CC below Cbat, and each is two 22.28 um MIM units side by side with joined plates. Under CC lie the tail mirror and the first row of the input pair. Under Cbat lie the second input row, the mirror load and Mp. Both capacitors face the devices with their bottom plates, so the wiring under them loads X and vout rather than Y and comp. The sink row sits just above Cbat, with the Y track along its gates and the Cbat top-plate contact on that track. Rlarge sits on the same track at the right end of the row, and the hold switch and the detector's switch share one isolated p-well beyond it, where the track ends on the detector switch's drain. The restoring circuit is above the row. The supply-move detector takes the top of the block. Its seven 0.42/20 sinks are stacked above the restoring pair, its sense diodes and their copies lie in a row beside them with the fall sensor's common-gate device above, and its two 1 pF capacitors cover all of it with their bottom plates on vss and vdd. The detector's two inverters sit just above the switch well, with their pfets outside the 4.5 um n-well keep-out around the deep n-well, so det drops straight onto the switch gate and never runs beside Y. The bias, input and ground nets enter in met1 columns on the left, vdd and vout on the right, and hold in met2 on the right edge.
+The block is 55.9 um wide and 104.9 um tall. CC and Cbat fill the lower 46.6 um, CC below Cbat, and each is two 22.28 um MIM units side by side with joined plates. Under CC lie the tail mirror and the first row of the input pair. Under Cbat lie the second input row, the mirror load and Mp. Both capacitors face the devices with their bottom plates, so the wiring under them loads X and vout rather than Y and comp. The sink row sits just above Cbat, with the Y track along its gates and the Cbat top-plate contact on that track. Rlarge sits on the same track at the right end of the row, and the hold switch and the detector's switch share one isolated p-well beyond it, where the track ends on the detector switch's drain. The restoring circuit is above the row. The supply-move detector takes the upper half of the block. Its nfet mirrors sit above the restoring pair, its pfets form an array of four rows of three above them, and its bias sink is stacked above the array at the left. The tail lift units sit beside the bias sink at the top right, in an n-well joined to the array's, and ib_amp reaches them in met2 up the right edge. The detector's two capacitors cover the mirrors and most of the array with their bottom plates on vss. Its inverter sits just above the switch well, with the pfet outside the 4.5 um n-well keep-out around the deep n-well, so det drops straight onto the switch gate and never runs beside Y. The bias, input and ground nets enter in met1 columns on the left, vdd and vout on the right, and hold in met2 on the right edge.
 
 | Group | Arrangement |
 |---|---|
@@ -96,32 +110,27 @@ The block is 52.8 um wide and 90.5 um tall. CC and Cbat fill the lower 46.6 um, 
 | Mn and VB | one row of 17 units with the VB unit in the middle |
 | Y switches | hold switch and detector switch side by side in one p-well on ib_vb, in a deep n-well whose ring is on vdd |
 | Restoring pair | its own n-well on restore_tail |
-| Detector sinks | one column of three comparator sinks and the two series pairs of the sensors, all gated by ib_vb |
-| Detector diodes | rise copy, rise diode, rise copy, fall copy, fall diode, fall copy in one n-well on vdd, joined to the restoring tail's n-well |
-| Detector capacitors | rise capacitor over the sinks with its bottom plate on vss, fall capacitor over the diodes with its bottom plate on vdd |
+| Detector mirrors | ten 2/2 nfet units in two rows of five, the rise mirror below and the fall diodes above, each row ending in its two quiet outputs under the risers to the array |
+| Detector pfets | quiet references and rise copy, common-gate pfet, rise diode and a dummy, three bias diodes, three bias gates, one row each, in one n-well on vdd |
+| Detector capacitors | two 22 um MIM units with the top-plate island in the gap between them on the sense track |
+| Tail lift | three 10.5/8 pfet units in one row, gates on ib_amp |
 | Feedback link | res_generic_po w = 0.5 um, l = 1 um, between vout and fb |
 | Cbat, CC | Cbat's bottom plate on X and top plate on Y, CC's bottom plate on vout and top plate on comp |
 
-Every port and the inner nets x, y, fb, tail, mirror, comp and det are labelled in the top cell. Magic's rules and the kit's KLayout deck find no violation, netgen matches 76 devices and 7 ports, and the falling slew of the extracted buffer is 3.07 V/us at worst (ss_cold), all from `signoff run signoff/qfg_buffer.toml` on commit 7e172cd, which ended in SIGNOFF PASS. The extracted buffer gave these figures in `signoff sim signoff/klorefbuffer.toml BENCH --corner CORNER` runs on the same commit, outside CI.
+Every port and the inner nets x, y, fb, tail, mirror, comp and det are labelled in the top cell. Magic's rules and the kit's KLayout deck find no violation, netgen matches 87 devices and 7 ports, and the falling slew of the extracted buffer is 3.08 V/us at worst (ss_cold), all from `signoff run signoff/qfg_buffer.toml` in the CI run of commit d7d7a4b, which ended in SIGNOFF PASS. The same run's klorefbuffer configuration gave these figures of the extracted buffer in buffer_loop and buffer_slew.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| Rising slew | 4.05 V/us | 2.92 V/us |
-| Falling slew | 4.71 V/us | 3.07 V/us |
-| Settling after the kick | 118 ns | 148 ns |
-| Phase margin, 10 pF | 92.0 deg | 100.1 deg |
-| Phase margin, 32 pF | 71.8 deg | 77.6 deg |
-| Unity-gain frequency, 32 pF | 7.50 MHz | 6.34 MHz |
-| alpha | 0.912 | 0.923 |
-| Capacitance on Y | 201 fF | 193 fF |
-| Pin error after the fast step down | 0.20 mV | 0.21 mV |
-| Pin error after the fast step up | 0.17 mV | 0.20 mV |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Unity-gain frequency, 32 pF | 7.49 MHz | 6.34 MHz | 6.16 MHz | 8.75 MHz |
+| alpha | 0.912 | 0.923 | 0.919 | 0.896 |
+| Capacitance on Y | 200.6 fF | 192.6 fF | 205.8 fF | 211.3 fF |
+| Y - VB at the operating point | -0.02 mV | -0.09 mV | -0.08 mV | 0.15 mV |
 
-The worst corners of the fast steps are ff_hot for the step down (0.32 mV) and ss_hot for the step up (0.44 mV). Before the detector was drawn, the extracted buffer gave alpha of 0.912 (0.9122) and 199.2 fF on Y at tt (commit 3525e5f). The detector switch and its end of the Y track add 1.4 fF and lower alpha by 0.0005. A `signoff sim` run of the same loop bench on the schematic, before the buffer's own estimated wire loads were removed, gave alpha of 0.921 and 169 fF on Y at tt.
+A `signoff sim` run of the same loop bench on the schematic, before the buffer's own estimated wire loads were removed, gave alpha of 0.921 and 169 fF on Y at tt.
 
-Magic's extraction counts the met4 plate over each MIM capacitor a second time, as met4 to met3 overlap, which adds 88 fF across Cbat and 88 fF across CC. In the figures above this raises alpha a little and adds about 4% to CC. It adds about 45 fF to each 1 pF detector capacitor in the same way. The fire node carries 12.8 fF of wiring, mostly to vdd, against the 3 fF of the schematic's former estimate. In the fast-step benches the extracted detector holds its switch 0.15 to 0.4 us longer than the schematic, most likely because of that load (1.54 to 2.13 us for the step down and 2.04 to 2.79 us for the step up), and every pin error stays under half the limit.
+Magic's extraction counts the met4 plate over each MIM capacitor a second time, as met4 to met3 overlap, which adds about 0.09 fF/um2 across the capacitor: 88 fF across Cbat, 88 fF across CC and about 43 fF across each detector capacitor. The same count appears on a lone MIM unit from Magic's generator. With those capacitors taken out of the extracted netlist by hand, buffer_loop at ff_hot gave 64.8 deg at 32 pF against 66.6 deg and alpha of 0.891 against 0.896, buffer_slew at ss_cold 3.00 and 3.19 V/us, and supply_fast_step_up at ss_hot 0.41 mV, so every row holds either way (single-corner runs outside CI, before the detector was resized). The figures above keep Magic's count.
 
-The offset bench gives 6.17 mV (3 sigma of 30 samples at tt) on the extraction and 3.68 mV on the schematic with the default seed. Seeds 2 and 3 give 5.1 to 6.1 mV on both, so the gap comes from the draw rather than the layout.
+The offset bench gives 5.90 mV (3 sigma of 30 samples at tt) on the extraction, against 3.68 mV on the schematic with the same seed before the buffer was drawn. Seeds 2 and 3 gave 5.1 to 6.1 mV on both, so the gap comes from the draw rather than the layout.
 
 ## Tools
 
@@ -155,22 +164,30 @@ Every bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| buffer_slew | buffer, 0.75 to 1.05 V steps into 32 pF | slew_rise_v_us, slew_fall_v_us, sink_limit_v_us, tail_vds_mv |
+| buffer_slew | buffer, 0.75 to 1.05 V steps into 32 pF | slew_rise_v_us, slew_fall_v_us, sink_limit_v_us |
 | buffer_kick | buffer, 30 pF and the kick load, five kicks | settle_ns |
 | buffer_loop | buffer loop gain at 10 pF and 32 pF, and a current into Y | pm_10p_deg, pm_32p_deg, ugf_mhz, alpha, cy_ff, cbat_ff, y_offset_mv, y_gmin_shift_mv |
 | buffer_offset | buffer over 30 mismatch samples | offset_mv |
 | bandgap_tc | bandgap over -40 to 125 C at mid code | tc_ppm_c, vbg_v, OTA headroom at both ends |
 | bandgap_loop | bandgap OTA loop gain | pm_deg |
-| bias_startup, bandgap_startup | 10 us supply ramp | startup_us |
-| startup | whole circuit, 10 us ramp, 120 us | startup_us, power_uw |
+| bias_startup, bandgap_startup | 10 us supply ramp | startup_us, and overshoot_mv of the bandgap |
+| startup | whole circuit, 10 us ramp, 120 us | startup_us, overshoot_mv, power_uw |
 | top_kick | whole circuit, kicks from 60 us | hold_error_mv |
 | restart | whole circuit, second ramp after 1 ms off | startup_us |
-| supply_step, supply_step_up | whole circuit, supply moved across its range after start-up, then kicks | hold_error_mv, power_before_uw, power_after_uw |
+| dip | whole circuit, 5 us dip to dip_level with 1 us edges | overshoot_mv, startup_us from the supply's return, ready_held |
+| supply_step, supply_step_up | whole circuit, supply moved slowly across its range after start-up, then kicks | hold_error_mv, power_before_uw, power_after_uw |
+| supply_fall | whole circuit, 1 us fall from 1.98 to 1.62 V or rise back with hold released, then kicks | hold_error_mv, ready_held, vbg_above_mv, vbg_below_mv |
+| supply_fast_step, supply_fast_step_up | buffer and bias generator, full-range fall or rise in ramp_time with hold released, then kicks | hold_error_mv, y_after_mv, idd_after_ua, det_high_us, det_release_us |
+| supply_powerup_step | buffer and bias generator, 1 us fall 10 us after hold release | hold_error_mv, det_high_us |
+| supply_two_edge | buffer and bias generator, two opposite 1 us moves 2 us apart | hold_error_mv, det_second_us |
+| detector_rest | buffer at 1.98 V over mismatch, operating points only | det_rest_mv, rest_margin_na (current out of the detector's comparator node that lifts det to half the supply) |
 | psrr, noise | whole circuit, .ac and .noise | psrr_10k_db, noise_uvrms |
+
+Every hold_error_mv is the worst pin error 600 ns after a kick. The buffer's fast supply benches take it from the pin's quiet value before the supply moves, supply_fall from the pin's settled value after the last kick, and the others from the quiet value before the first kick.
 
 ## Documents
 
-- doc/datasheet.rst: characteristics over the corners, the falling slew against the quiescent sink limit, the design notes and the trim table.
+- doc/datasheet.rst: characteristics over the corners, behaviour through supply moves, the falling slew against the quiescent sink limit, the coupling onto Y, the design notes and the trim table.
 - doc/crossings.rst: the crossing corners and their figures.
-- doc/design_review.rst: the faults found in the plan, their fixes and what covers them.
+- doc/design_review.rst: the faults found in the plan and in the built circuit, their fixes and what covers them.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
