@@ -280,6 +280,8 @@ Input error on the supply's return from a dip
 
    The figures before the change are from ``signoff sim signoff/klorefbuffer.toml`` runs of the extracted buffer on commit c978573, whose circuits are those of commit 5d2509d. The resistor, the mirror node capacitor, their variants and the other forms of the lift ran in scratch copies of the decks on that commit's extracted buffer, with the new devices added to the netlist, which are not kept. The tail lift's figures are from ``signoff sim`` runs of its own layout on commit f34926f. There the dip recovery is at most 35.7 us (ss_cold, 1.1 V) as before, the quiescent power at tt is 234.06 uW as before, and buffer_slew, buffer_kick, buffer_loop, supply_fast_step, supply_fast_step_up, supply_two_edge, supply_powerup_step and supply_fall moved by under 0.03 mV, 0.04 V/us, 0.2 ns and 0.1 degree at every corner. supply_fall still misses its rows at ss_cold (1.50 mV after the fall, 1.04 mV after the rise), as it did before.
 
+   With the lift and the resized detector together, the CI run of commit d7d7a4b gives dip overshoots of 5.3 to 15.7 mV, the worst at tt and 1.3 V, and a recovery of at most 35.7 us (ss_cold, 1.1 V).
+
 Buffer layout
 -------------
 
@@ -318,6 +320,9 @@ Via pad too close to the next track
 
 Schematic fault no longer caught
    Once klorefbuffer.toml gives the buffer its layout, every bench simulates the extraction, and the Cbat fault planted in the schematic left every figure unchanged. That fault now belongs to qfg_buffer.toml, where LVS compares the schematic with the layout.
+
+Tail lift well beside the pfet array
+   The tail lift row was first placed 1.6 um above the detector's pfet array with an n-well of its own. The generators' units extend their n-well below the row, so the two wells came within 1.27 um of each other, and both Magic and the KLayout deck reported nwell.2a. Both wells are on vdd, so the lift's n-well now runs down to the array's top and the two merge. Its vdd ring lines, which the gap had left floating, reach the array's ring through a met1 column on the right edge.
 
 Benches
 -------
