@@ -322,7 +322,7 @@ Schematic fault no longer caught
    Once klorefbuffer.toml gives the buffer its layout, every bench simulates the extraction, and the Cbat fault planted in the schematic left every figure unchanged. That fault now belongs to qfg_buffer.toml, where LVS compares the schematic with the layout.
 
 Tail lift well beside the pfet array
-   The tail lift row was first placed 1.6 um above the detector's pfet array with an n-well of its own. The generators' units extend their n-well below the row, so the two wells came within 1.27 um of each other, and both Magic and the KLayout deck reported nwell.2a. Both wells are on vdd, so the lift's n-well now runs down to the array's top and the two merge. Its vdd ring lines, which the gap had left floating, reach the array's ring through a met1 column on the right edge.
+   The tail lift row was first placed 1.6 um above the detector's pfet array with an n-well of its own. The generators' units extend their n-well below the row, so the two wells came within 1.27 um of each other, and both Magic and the KLayout deck reported nwell.2a. Both wells are on vdd, so the lift's n-well now runs down to the array's top and the two merge. A met1 column on the right edge joins the lift's vdd ring line to the array's.
 
 Benches
 -------
