@@ -533,7 +533,7 @@ def detector(block, anchors):
     block.column("det", det_x, switch["terminals"]["top"].bottom, inv_low)
     block.label("met1", "det", det_x, anchors["well_top"] - 0.5)
     return {"top": top_y + 0.16, "vss_top": top - 0.3, "feed_y": feed_y,
-            "array": (array_x, array_top, array_end), "outlet_x": outlet_x}
+            "array_top": array_top, "array_end": array_end, "outlet_x": outlet_x}
 
 
 def draw(block):
@@ -775,10 +775,9 @@ def draw(block):
     # tail lift capacitors above the detector's pfet array, right of its bias sink
     # ib_amp climbs the right edge in met2 from the tail row to their gate pads.
     lift_w, lift_h = block.unit("pfet_10p5x8").size
-    _, array_top, array_end = reach["array"]
-    lift_x = array_end - 3 * lift_w
+    array_top, lift_end = reach["array_top"], reach["array_end"]
+    lift_x = lift_end - 3 * lift_w
     lift_y = array_top + 1.6
-    lift_end = array_end
     assert LIFT_X >= reach["outlet_x"] + 1.0, "the ib_amp riser would touch the quiet riser"
     lift = [(f"xtail_lift_{index}", {"left": "vdd", "right": "vdd", "gate": "ib_amp"}) for index in range(3)]
     block.row("pfet_10p5x8", lift_x, lift_y, lift)
