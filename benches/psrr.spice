@@ -22,13 +22,17 @@ echo "hold_v = $&hold_v"
 echo "vref_v = $&vref_v"
 let load_pf = @c.xload.xc.c1[c] * 1e12
 echo "load_pf = $&load_pf"
-ac dec 20 10 10meg
+ac dec 20 1 10meg
 let rejection = -db(v(vref) / v(vdd))
+meas ac psrr_1_db find rejection at=1
+meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_100k_db find rejection at=100k
 
 * split the rejection between the bandgap and the buffer
 let core_rejection = -db(v(xdut.vbg) / v(vdd))
+meas ac vbg_psrr_1_db find core_rejection at=1
+meas ac vbg_psrr_1k_db find core_rejection at=1k
 meas ac vbg_psrr_10k_db find core_rejection at=10k
 .endc
 .end
