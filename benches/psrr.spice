@@ -15,6 +15,7 @@ xdut vdd 0 trim3 trim2 trim1 trim0 vref klorefbuffer
 xload vref 0 mim_load cval=30e-12
 
 .control
+save v(vref) v(vdd) v(xdut.vbg) v(xdut.hold)
 op
 let hold_v = v(xdut.hold)
 let vref_v = v(vref)
@@ -23,6 +24,7 @@ echo "vref_v = $&vref_v"
 let load_pf = @c.xload.xc.c1[c] * 1e12
 echo "load_pf = $&load_pf"
 ac dec 20 1 10meg
+write psrr.raw v(vref) v(vdd) v(xdut.vbg)
 let rejection = -db(v(vref) / v(vdd))
 meas ac psrr_1_db find rejection at=1
 meas ac psrr_1k_db find rejection at=1k

@@ -76,7 +76,7 @@ def plot_slew(run, folder):
 
 
 def plot_kick(run, folder):
-    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    figure, (whole, detail) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100, sharex=True)
     for corner in CORNERS:
         plot = raw(run, "buffer_kick", corner)
         time = rawfile.vector(plot, "time")
@@ -84,16 +84,42 @@ def plot_kick(run, folder):
         start = kicks.dump_windows(time, rawfile.vector(plot, "phase"))[0][0]
         quiet = kicks.quiet_value(time, out, start)
         shown = (time >= start - 100e-9) & (time <= start + 900e-9)
-        axis.plot((time[shown] - start) * 1e9, (out[shown] - quiet) * 1e3, label=corner)
-    axis.axhspan(-1, 1, color="tab:green", alpha=0.2, label="1 mV band")
-    axis.axvline(600, color="tab:red", linestyle="--", label="600 ns")
-    axis.set_ylim(-10, 10)
-    axis.set_xlabel("time after the dump starts (ns)")
-    axis.set_ylabel("pin error (mV)")
-    axis.set_title("Pin after a 2 pF charge kick, extracted buffer")
-    axis.legend(fontsize=8, ncol=2)
-    axis.grid(True, alpha=0.3)
+        error = (out[shown] - quiet) * 1e3
+        whole.plot((time[shown] - start) * 1e9, error, label=corner)
+        detail.plot((time[shown] - start) * 1e9, error, label=corner)
+
+    # show the whole excursion above and the 1 mV band below
+    whole.set_ylabel("pin error (mV)")
+    whole.set_title("Pin after a 2 pF charge kick, extracted buffer")
+    whole.legend(fontsize=8, ncol=2)
+    whole.grid(True, alpha=0.3)
+    detail.axhspan(-1, 1, color="tab:green", alpha=0.2, label="1 mV band")
+    detail.axvline(600, color="tab:red", linestyle="--", label="600 ns")
+    detail.set_ylim(-5, 5)
+    detail.set_xlabel("time after the dump starts (ns)")
+    detail.set_ylabel("pin error (mV)")
+    detail.grid(True, alpha=0.3)
     save(figure, os.path.join(folder, "buffer_kick.png"))
+
+
+def plot_rejection(run, folder):
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        plot = raw(run, "psrr", corner)
+        frequency = numpy.real(rawfile.vector(plot, "frequency"))
+        supply = rawfile.vector(plot, "vdd")
+        line, = axis.semilogx(frequency, -20 * numpy.log10(numpy.abs(rawfile.vector(plot, "vref") / supply)),
+                              label=f"{corner} pin")
+        axis.semilogx(frequency, -20 * numpy.log10(numpy.abs(rawfile.vector(plot, "xdut.vbg") / supply)),
+                      linestyle=":", color=line.get_color(), label=f"{corner} vbg")
+    axis.axhline(45, color="tab:red", linestyle="--", label="45 dB row")
+    axis.axvline(1e4, color="tab:gray", linestyle="--")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.set_title("Supply rejection, schematic with the extracted buffer")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, os.path.join(folder, "supply_rejection.png"))
 
 
 def main(argv=None):
@@ -106,6 +132,7 @@ def main(argv=None):
     plot_reference(args.run, args.folder)
     plot_slew(args.run, args.folder)
     plot_kick(args.run, args.folder)
+    plot_rejection(args.run, args.folder)
     return 0
 
 
