@@ -40,3 +40,14 @@ crossings:
 	@for bench in bias_startup bandgap_tc bandgap_startup buffer_kick; do \
 		$(PYTHON) scripts/crossings.py $$bench || exit 1; \
 	done
+
+.PHONY: logic flow trim-table
+
+logic:
+	bash scripts/logic_bench.sh
+
+flow:
+	bash scripts/flow.sh
+
+trim-table:
+	$(PYTHON) scripts/trim_table.py
