@@ -370,3 +370,121 @@ A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a hig
      - 0.9265
 
 One step is about 3.5 mV, and the code reaches 30.9 mV below and 26.1 mV above mid code. vbg's mismatch spread is about 10 mV sigma at ss_cold (40 operating-point samples, design review, case V4), so about 0.5% of dice at ss_cold would sit beyond the top code.
+
+scripts/trim_table.py repeats this reading with the bias generator and bandgap schematics at tt and writes tests/cases/trim_table.txt, whose 16 values agree with the table above to within 0.05 mV.
+
+Trim search
+-----------
+
+The trim search in logic/trim_search.sv sets the four trim pins by successive approximation. It runs on the chip's 1 MHz clock and reads a comparator that compares vbg with its target. Neither the comparator nor the target is part of klorefbuffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clock
+     - input
+     - 1 MHz clock
+   * - reset_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a search, and is ignored while one runs
+   * - above
+     - input
+     - comparator decision, 1 when vbg is above its target, asynchronous
+   * - trim[3:0]
+     - output
+     - trim code for trim3 to trim0
+   * - done
+     - output
+     - high from the end of a search until the next start or reset
+
+Reset sets the code to mid code 1000 and done low. A search starts from 1000 and decides one bit a trial, most significant first. Each trial sets its bit, waits 128 clock cycles, and clears the bit again if vbg is above the target. The decision passes two flip-flops, because the comparator is not clocked, so it is sampled 126 us after the code moved. After the fourth trial done rises, and the code is held until the next start or reset. The result is the highest code whose vbg lies below the target. That is within one step of the code nearest the target as long as the comparator's offset is under half a step (1.75 mV). A target beyond either end of the range gives 0000 or 1111.
+
+Start the search after the timer has released hold, because its wait is sized for vbg behind the output filter. The 40 us start-up of the specification holds at a static code, and a search is a power-up mode of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Clock
+     - 1 MHz
+   * - Wait a trial
+     - 128 cycles, 128 us
+   * - Decision sampled after each code change
+     - 126 us
+   * - Start to done
+     - 512 us
+   * - Start to a trimmed pin, tt
+     - 578 us
+   * - Start to a trimmed pin, ss_hot
+     - 599 us
+
+The time to a trimmed pin adds five time constants of the output filter to the 512 us search, so that the last code change has settled. The time constants below are the 1 - 1/e points of vbg after the code steps from 0000 to 1111, with hold low, from `python3 scripts/trim_table.py` (the script and its output were committed in de5fe49, on the circuits of commit 8bcad56). R2 lies in series with the filter's 790 kOhm, so the time constant is longer than the filter's own 11 us. The wait of 126 us is 7.3 time constants at ss_hot, the slowest corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time constant
+     - vbg within 0.1 step after the full-range step
+   * - tt
+     - 13.2 us
+     - 66.1 us
+   * - ss_cold
+     - 15.9 us
+     - 79.3 us
+   * - ss_hot
+     - 17.3 us
+     - 86.4 us
+   * - ff_hot
+     - 10.9 us
+     - 54.6 us
+
+Trim search verification
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench (logic/trim_search_tb.sv) models vbg as the table of tests/cases/trim_table.txt, approached to first order with the slowest time constant in that file. Its comparator is sampled every 100 ns with a fixed offset from a list of seven between -1.5 and 1.5 mV. It runs 57 searches with targets from 8 mV below code 0000 to 8 mV above code 1111 in 1.3 mV steps. A search fails when its code is more than one step from the code nearest the target, when it takes other than four decisions, or when the code or done moves before the next start, also while start stays high. It also fails when a decision was sampled less than five time constants after the code moved, or with vbg more than 0.1 of the smallest step (3.5 mV) from its final value. Some searches hold start high throughout and some see a second start pulse mid-search. The reset test (logic/trim_search_reset_tb.sv) asserts reset with no clock, clocks it in reset, idles with the comparator unknown, runs a search, and resets inside a second search off the clock edge. It counts every output bit that is x or z at 1110 checks.
+
+The logic bench runs both in Icarus (`make logic`, or bench logic in sign-off). The planted fault short_trial_wait sizes the wait from the 11 us first estimated, 56 cycles, and gives 362 failures, because its decisions are sampled 54 us after each code change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Failures over 57 searches
+     - 0
+   * - Unknown output bits after reset
+     - 0
+   * - Longest search, start to done
+     - 512.0 us
+   * - Shortest wait before a decision
+     - 126.0 us, 7.26 time constants
+
+These are from `signoff sim signoff/klorefbuffer.toml logic --corner tt` at commit bc265f4 in a fresh clone. The fault's figure is from the same bench script on a patched copy of the same files.
+
+Trim search layout
+~~~~~~~~~~~~~~~~~~
+
+scripts/flow.sh (`make flow`, or bench flow in sign-off) takes logic/trim_search.sv through the stock OpenROAD flow on sky130hd, with the settings of flow/config.mk and the constraints of flow/constraint.sdc. The flow repairs the design at ss_100C_1v60 and ff_n40C_1v95 with a hold margin of 0.2 ns, because the kit has no 125 C Liberty. OpenSTA then times the routed design with the flow's extracted parasitics at each of these corners alone, with a 5% derate on every delay. The clock is constrained at its 1 MHz, so the setup slack is large and hold is the figure that binds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - Setup slack
+     - 796.14 ns
+     - 798.57 ns
+   * - Hold slack
+     - 1.134 ns
+     - 0.196 ns
+
+The routed design has 19 flip-flops, 52 gates and 37 buffers added by timing repair, beside 30 tap cells and a clock tree of 4 buffers, on a 3044 um2 die. The detailed router and the antenna checker find no violation. These figures are from `signoff sim signoff/klorefbuffer.toml flow --corner tt` at commit bc265f4 in a fresh clone with HOME empty, which took 84 s. The flow's own LVS step is not run, and the GDS is not checked beyond the router's own rules.

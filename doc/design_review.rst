@@ -70,13 +70,13 @@ The plan was reviewed before any design work by reading and hand calculation aga
    * - S3
      - The direction of the trim code was undefined, and a search that assumes the opposite direction ends at the wrong extreme.
      - moderate
-     - A trim pin at 1 adds its segment of R2, so a higher code gives a higher vbg. The 16-code table is in the README. The trim search is not built yet, and its rule is kept with it in signoff/pending.
-     - Not built yet.
+     - A trim pin at 1 adds its segment of R2, so a higher code gives a higher vbg. The 16-code table is in the README. The trim search keeps a bit when the comparator finds vbg below its target and clears it when vbg is above.
+     - logic, row logic_bench at tt. Its testbench runs 57 searches against the simulated table, with targets beyond both ends of the range, and fails any that ends more than one step from the nearest code.
    * - S4
      - A trim search clocked at 1 MHz decides each bit long before the 10 us output filter has settled.
      - moderate
-     - Each trial must wait at least 50 us. The trim search is not built yet, and its rule is kept with it in signoff/pending.
-     - Not built yet.
+     - Each trial waits 128 cycles of the 1 MHz clock, and its decision is sampled 126 us after the code moves. With R2 in series, the filter's time constant was simulated at 13.2 us at tt and 17.3 us at ss_hot, so the 50 us first planned would not have been enough.
+     - logic, row logic_bench at tt, which fails any decision sampled less than five of the slowest time constants after the code moved. The planted fault short_trial_wait (56 cycles) is caught by it.
 
 Review of the built circuit
 ---------------------------
@@ -110,8 +110,8 @@ The circuits as built were reviewed again by reading, because the restoring pair
    * - T4
      - A trim search after hold release waits behind the output filter, so four trials end about 200 us after hold release, far beyond the 40 us start-up.
      - moderate
-     - The 40 us start-up holds at a static code. The trim search is a power-up mode with its own time to a trimmed pin, whose wait a trial comes from the measured settling of the path it uses. The trim search is not built yet, and its rule is kept with it in signoff/pending.
-     - Not built yet.
+     - The 40 us start-up holds at a static code. The trim search is a power-up mode with its own time to a trimmed pin, whose wait a trial comes from the measured settling of the path it uses. As built, done rises 512 us after start, and the pin is trimmed 578 us after start at tt and 599 us at ss_hot.
+     - The datasheet, section Trim search, states the mode and its times. The time constants come from scripts/trim_table.py, and logic checks the wait against the slowest of them.
    * - T5
      - It could not be settled by reading whether a dip that stops the bias core without discharging its start-up latch leaves the chip dead.
      - none
@@ -189,8 +189,8 @@ The redesigned detector and OTA changed the architecture again, and a second rev
    * - V4
      - The design failures said that vbg's mismatch spread grew with the new OTA. A linear estimate gives 10.25 mV sigma at ss_cold for both OTAs, mostly from the core mirror, and 40 Monte Carlo samples gave 9.63 mV (old) and 9.83 mV (new). About 0.5% of dice at ss_cold would sit more than the code's 26 mV reach below 0.9 V.
      - minor
-     - The note was corrected. The trim reach is kept with the trim search in signoff/pending.
-     - Not covered yet.
+     - The note was corrected. The trim reach is listed in signoff/pending as trim_reach.
+     - Not covered. logic checks only that a target beyond the range ends the search at 0000 or 1111.
    * - V5
      - The README and this table still described the first detector.
      - minor

@@ -344,3 +344,14 @@ Dip bench voided when ready held
 
 Quiet window at the record's end
    A quiet window ending at the last sample of a 100 us record was refused as outside it whenever the time step rounded under 100 us. The supply fall deck takes its settled value from 95 to 99.9 us.
+
+Trim search
+-----------
+
+Trial wait sized from the estimated filter
+   The wait of each trial was planned as five filter time constants of about 11 us, or 55 us. Before the state machine was written, a code step run on the bias generator and bandgap gave 13.2 us at tt and 17.3 us at ss_hot, because R2 and the trim segments lie in series with the filter's 790 kOhm, and the high resistor corner and heat lengthen it further. A 56-cycle wait, tried on a patched copy, samples each decision 54 us after the code moves, and the testbench found 362 failures. The wait is now 128 cycles, 7.3 time constants at ss_hot. The 56-cycle wait is planted as the fault short_trial_wait.
+
+A held start read as a second search
+   The testbench dropped a held start to pulse it again during a search, then raised it after done to check that a held start gives one search. The design rightly took that rising edge as a new start, and the bench counted the moved code as 50 failures. A held start is no longer pulsed mid-search.
+
+The figures are from the logic bench and from scripts/trim_table.py at commit bc265f4.

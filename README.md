@@ -63,7 +63,7 @@ The project adds rows of its own for cases found when the plan and the built cir
 
 The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output moves by up to 2 mV because the bias generator's currents follow the supply. Both are listed in signoff/pending with the attempts made on them, which the design failures record under Bandgap.
 
-Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the trim-search logic with its bench, reset test and OpenROAD flow, the planted circuit fault that moves a figure of the model, and the planted logic fault. The noise stretch row is missed, as the table shows.
+Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, and the planted circuit fault that moves a figure of the model. The noise stretch row is missed, as the table shows.
 
 ## Ports
 
@@ -75,6 +75,18 @@ Not built yet, and listed in signoff/pending: the Verilog-A model and its agreem
 | vref | output | 0.9 V | buffered reference pin |
 
 A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a higher output, about 3.5 mV a step. The datasheet (doc/datasheet.rst) has the table of all 16 codes.
+
+## Trim search
+
+logic/trim_search.sv is a successive-approximation state machine that sets trim3 to trim0 from a comparator's decision on the chip's 1 MHz clock. Each of its four trials waits 128 us, over seven time constants of vbg behind the output filter at the slowest corner, so done rises 512 us after start. It is not part of the analog netlist. The datasheet describes its ports and timing, its Icarus testbench and reset test, and its routed sky130hd layout from the stock OpenROAD flow, with these figures from `signoff sim` runs at commit bc265f4.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Testbench failures over 57 searches | at most 0 | 0 |
+| Unknown output bits after reset | at most 0 | 0 |
+| Routing and antenna violations | at most 0 | 0 |
+| Worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 796.14 ns |
+| Worst hold slack, same corners | at least 0 ns | 0.196 ns |
 
 ## Blocks
 
@@ -143,6 +155,8 @@ You need these on the machine:
 | Python 3 with numpy, pytest and matplotlib | measurement scripts, tests and plots (requirements.txt) |
 | SKY130 PDK under $PDK_ROOT | device models, Magic's device generators and rule decks |
 | Magic, netgen and KLayout with its Python module ($PYTHON_EXE) | the buffer's layout, its DRC, LVS and extraction |
+| Icarus Verilog (iverilog, vvp) | the trim search's testbench and reset test |
+| Yosys, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME | the trim search's synthesis, layout and timing |
 
 signoff runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -160,7 +174,7 @@ This runs the tests, which are pytest on the measurement scripts and then `signo
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized from the corner's MIM density (benches/load.spice), so each equals its nominal value at every corner. The kick load (benches/kick_load.spice) is a 2 pF MIM capacitor with two transmission gates on their own non-overlapping 1 MHz phases. Waveform figures are computed from the raw file by the scripts in measure/, which have their own tests in tests/.
+Every analog bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized from the corner's MIM density (benches/load.spice), so each equals its nominal value at every corner. The kick load (benches/kick_load.spice) is a 2 pF MIM capacitor with two transmission gates on their own non-overlapping 1 MHz phases. Waveform figures are computed from the raw file by the scripts in measure/, which have their own tests in tests/.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -182,12 +196,14 @@ Every bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized 
 | supply_two_edge | buffer and bias generator, two opposite 1 us moves 2 us apart | hold_error_mv, det_second_us |
 | detector_rest | buffer at 1.98 V over mismatch, operating points only | det_rest_mv, rest_margin_na (current out of the detector's comparator node that lifts det to half the supply) |
 | psrr, noise | whole circuit, .ac and .noise | psrr_10k_db, noise_uvrms |
+| logic | trim search RTL in Icarus against a model of the bandgap and comparator (scripts/logic_bench.sh) | failures, unknown_outputs |
+| flow | trim search through the OpenROAD flow, then OpenSTA at each Liberty corner (scripts/flow.sh) | route_violations, setup_slack_ns, hold_slack_ns |
 
-Every hold_error_mv is the worst pin error 600 ns after a kick. The buffer's fast supply benches take it from the pin's quiet value before the supply moves, supply_fall from the pin's settled value after the last kick, and the others from the quiet value before the first kick.
+logic and flow are command benches that no analog corner bears on, and their rows are judged at tt alone. The bandgap model in logic reads tests/cases/trim_table.txt, which `make trim-table` remakes from the transistors and which is committed. `make logic` and `make flow` run the two benches outside sign-off. Every hold_error_mv is the worst pin error 600 ns after a kick. The buffer's fast supply benches take it from the pin's quiet value before the supply moves, supply_fall from the pin's settled value after the last kick, and the others from the quiet value before the first kick.
 
 ## Documents
 
-- doc/datasheet.rst: characteristics over the corners, behaviour through supply moves, the falling slew against the quiescent sink limit, the coupling onto Y, the design notes and the trim table.
+- doc/datasheet.rst: characteristics over the corners, behaviour through supply moves, the falling slew against the quiescent sink limit, the coupling onto Y, the design notes, the trim table and the trim search.
 - doc/crossings.rst: the crossing corners and their figures.
 - doc/design_review.rst: the faults found in the plan and in the built circuit, their fixes and what covers them.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
