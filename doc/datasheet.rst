@@ -389,7 +389,7 @@ The trim search in logic/trim_search.sv sets the four trim pins by successive ap
      - 1 MHz clock
    * - reset_n
      - input
-     - asynchronous reset, active low
+     - reset, active low, asserted at any time and released in step with the clock
    * - start
      - input
      - a rising edge starts a search, and is ignored while one runs
