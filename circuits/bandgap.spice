@@ -162,26 +162,28 @@ xr2_23 r2_23 r2_24 vss sky130_fd_pr__res_high_po w=3 l=45.6
 xr2_24 r2_24 r2_25 vss sky130_fd_pr__res_high_po w=3 l=45.6
 xr2_25 r2_25 r2_26 vss sky130_fd_pr__res_high_po w=3 l=45.6
 xr2_26 r2_26 r2_fill vss sky130_fd_pr__res_high_po w=3 l=45.6
-xr2_fill r2_fill t3 vss sky130_fd_pr__res_high_po w=3 l=17.82
+xr2_fill r2_fill t3 vss sky130_fd_pr__res_high_po w=3 l=6.42
 
 * trim segments at the ground end of R2, binary from parallel units
 * A trim pin at logic 1 is vdd. It turns its switch off and adds the segment, so a higher code
-* always gives a higher vbg, and the trim search relies on that. One LSB is about 3.5 mV.
-xrt3_0 t3 t2 vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt2_0 t2 t1 vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt2_1 t2 t1 vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt1_0 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt1_1 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt1_2 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt1_3 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_0 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_1 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_2 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_3 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_4 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_5 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_6 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
-xrt0_7 t0 vss vss sky130_fd_pr__res_high_po w=3 l=45.6
+* always gives a higher vbg, and the trim search relies on that. The segment units are 5/4 of a
+* core unit, so one LSB is about 4.4 mV and the top code reaches 3.3 sigma of vbg's mismatch
+* spread at ss_cold. The fill piece gave up the same length, so R2 at code 1000 is unchanged.
+xrt3_0 t3 t2 vss sky130_fd_pr__res_high_po w=3 l=57
+xrt2_0 t2 t1 vss sky130_fd_pr__res_high_po w=3 l=57
+xrt2_1 t2 t1 vss sky130_fd_pr__res_high_po w=3 l=57
+xrt1_0 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=57
+xrt1_1 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=57
+xrt1_2 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=57
+xrt1_3 t1 t0 vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_0 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_1 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_2 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_3 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_4 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_5 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_6 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
+xrt0_7 t0 vss vss sky130_fd_pr__res_high_po w=3 l=57
 
 * short the segments whose trim bit is 0
 * 10/0.15 keeps each switch near 50 Ohm, under a tenth of one LSB
