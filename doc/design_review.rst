@@ -189,8 +189,8 @@ The redesigned detector and OTA changed the architecture again, and a second rev
    * - V4
      - The design failures said that vbg's mismatch spread grew with the new OTA. A linear estimate gives 10.25 mV sigma at ss_cold for both OTAs, mostly from the core mirror, and 40 Monte Carlo samples gave 9.63 mV (old) and 9.83 mV (new). About 0.5% of dice at ss_cold would sit more than the code's 26 mV reach below 0.9 V.
      - minor
-     - The note was corrected. The trim reach is listed in signoff/pending as trim_reach.
-     - Not covered. logic checks only that a target beyond the range ends the search at 0000 or 1111.
+     - The note was corrected. The trim segments were then lengthened to 5/4 of a core unit, so one step is about 4.4 mV and the code reaches 32.8 mV above and 38.6 mV below mid code at tt, with R2 at mid code unchanged. In `signoff sim` runs of bandgap_spread with 100 mismatch samples on commit b01b138, vbg's spread was 7.96 mV sigma at tt and 9.27 mV at ss_cold, and the nearer end of the code was at least 13.0 mV (tt) and 3.3 mV (ss_cold) beyond 0.9 V in every sample.
+     - bandgap_spread, row trim_reach of the project's own at tt and ss_cold over 100 mismatch samples each. logic checks that a target beyond the range ends the search at 0000 or 1111.
    * - V5
      - The README and this table still described the first detector.
      - minor
