@@ -167,7 +167,7 @@ xr2_fill r2_fill t3 vss sky130_fd_pr__res_high_po w=3 l=6.42
 * trim segments at the ground end of R2, binary from parallel units
 * A trim pin at logic 1 is vdd. It turns its switch off and adds the segment, so a higher code
 * always gives a higher vbg, and the trim search relies on that. The segment units are 5/4 of a
-* core unit, so one LSB is about 4.4 mV and the top code reaches 3.3 sigma of vbg's mismatch
+* core unit, so one LSB is about 4.4 mV and the top code reaches 3.1 sigma of vbg's mismatch
 * spread at ss_cold. The fill piece gave up the same length, so R2 at code 1000 is unchanged.
 xrt3_0 t3 t2 vss sky130_fd_pr__res_high_po w=3 l=57
 xrt2_0 t2 t1 vss sky130_fd_pr__res_high_po w=3 l=57

@@ -323,7 +323,7 @@ Supply-move detector at rest
 Trim code
 ---------
 
-A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a higher output. The table was read at tt from the bandgap's operating point with the bias generator, one run a code, in copies of the CI run's bandgap_tc deck at tt (commit d7d7a4b) with the trim pins tied to each code.
+A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a higher output. The table is vbg at tt from the operating point of the bias generator and bandgap schematics, one run a code, written by `python3 scripts/trim_table.py` into tests/cases/trim_table.txt on the circuits of commit b01b138.
 
 .. list-table::
    :header-rows: 1
@@ -337,41 +337,65 @@ A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a hig
      - Code
      - vbg (V)
    * - 0000
-     - 0.8695
+     - 0.8619
      - 0100
-     - 0.8847
+     - 0.8809
      - 1000
      - 0.9004
      - 1100
-     - 0.9156
+     - 0.9195
    * - 0001
-     - 0.8730
+     - 0.8663
      - 0101
-     - 0.8882
+     - 0.8854
      - 1001
-     - 0.9039
+     - 0.9049
      - 1101
-     - 0.9191
+     - 0.9239
    * - 0010
-     - 0.8769
+     - 0.8712
      - 0110
-     - 0.8921
+     - 0.8902
      - 1010
-     - 0.9078
+     - 0.9097
      - 1110
-     - 0.9230
+     - 0.9288
    * - 0011
-     - 0.8804
+     - 0.8756
      - 0111
-     - 0.8956
+     - 0.8947
      - 1011
-     - 0.9113
+     - 0.9142
      - 1111
-     - 0.9265
+     - 0.9332
 
-One step is about 3.5 mV, and the code reaches 30.9 mV below and 26.1 mV above mid code. vbg's mismatch spread is about 10 mV sigma at ss_cold (40 operating-point samples, design review, case V4), so about 0.5% of dice at ss_cold would sit beyond the top code.
+The steps lie between 4.4 and 5.7 mV, 4.75 mV on average, and the largest is where trim3 changes, because the closed switches' resistance then changes by two switches. The code reaches 32.8 mV above and 38.6 mV below mid code.
 
-scripts/trim_table.py repeats this reading with the bias generator and bandgap schematics at tt and writes tests/cases/trim_table.txt, whose 16 values agree with the table above to within 0.05 mV.
+Untrimmed spread
+~~~~~~~~~~~~~~~~
+
+bandgap_spread reads vbg at mid code and at both ends of the code from the operating point, and prints the margin by which the nearer end lies beyond 0.9 V. In `signoff sim` runs of it with 100 mismatch samples on commit b26872f, vbg at mid code spread as the table shows, and every sample could be trimmed to 0.9 V. The row trim_reach holds that margin above zero at tt and ss_cold in sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbg at mid code, lowest to highest
+     - Sigma
+     - Smallest margin of the nearer end beyond 0.9 V
+     - Source
+   * - tt
+     - 0.8809 to 0.9262 V
+     - 7.96 mV
+     - 13.0 mV
+     - schematic
+   * - ss_cold
+     - 0.8715 to 0.9277 V
+     - 9.27 mV
+     - 3.3 mV
+     - schematic
+
+At ss_cold vbg's mean sits 3 mV low, and code 1111 lies 29.7 mV above 0.9 V for a die at the mean. That is 3.1 sigma of the top code's own spread (9.6 mV), so about one die in 1,000 at ss_cold would stay below 0.9 V at code 1111.
 
 Trim search
 -----------
@@ -403,7 +427,7 @@ The trim search in logic/trim_search.sv sets the four trim pins by successive ap
      - output
      - high from the end of a search until the next start or reset
 
-Reset sets the code to mid code 1000 and done low. A search starts from 1000 and decides one bit a trial, most significant first. Each trial sets its bit, waits 128 clock cycles, and clears the bit again if vbg is above the target. The decision passes two flip-flops, because the comparator is not clocked, so it is sampled 126 us after the code moved. After the fourth trial done rises, and the code is held until the next start or reset. The result is the highest code whose vbg lies below the target. That is within one step of the code nearest the target as long as the comparator's offset is under half a step (1.75 mV). A target beyond either end of the range gives 0000 or 1111.
+Reset sets the code to mid code 1000 and done low. A search starts from 1000 and decides one bit a trial, most significant first. Each trial sets its bit, waits 128 clock cycles, and clears the bit again if vbg is above the target. The decision passes two flip-flops, because the comparator is not clocked, so it is sampled 126 us after the code moved. After the fourth trial done rises, and the code is held until the next start or reset. The result is the highest code whose vbg lies below the target. That is within one step of the code nearest the target as long as the comparator's offset is under half the smallest step (2.2 mV). A target beyond either end of the range gives 0000 or 1111.
 
 Start the search after the timer has released hold, because its wait is sized for vbg behind the output filter. The 40 us start-up of the specification holds at a static code, and a search is a power-up mode of its own.
 
@@ -449,7 +473,7 @@ The time to a trimmed pin adds five time constants of the output filter to the 5
 Trim search verification
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The testbench (logic/trim_search_tb.sv) models vbg as the table of tests/cases/trim_table.txt, approached to first order with the slowest time constant in that file. Its comparator is sampled every 100 ns with a fixed offset from a list of seven between -1.5 and 1.5 mV. It runs 57 searches with targets from 8 mV below code 0000 to 8 mV above code 1111 in 1.3 mV steps. A search fails when its code is more than one step from the code nearest the target, when it takes other than four decisions, or when the code or done moves before the next start, also while start stays high. It also fails when a decision was sampled less than five time constants after the code moved, or with vbg more than 0.1 of the smallest step (3.5 mV) from its final value. Some searches hold start high throughout and some see a second start pulse mid-search. The reset test (logic/trim_search_reset_tb.sv) asserts reset with no clock, clocks it in reset, idles with the comparator unknown, runs a search, and resets inside a second search off the clock edge. It counts every output bit that is x or z at 1110 checks.
+The testbench (logic/trim_search_tb.sv) models vbg as the table of tests/cases/trim_table.txt, approached to first order with the slowest time constant in that file. Its comparator is sampled every 100 ns with a fixed offset from a list of seven between -1.5 and 1.5 mV. It runs 57 searches with targets from 8 mV below code 0000 to 8 mV above code 1111 in 1.3 mV steps. A search fails when its code is more than one step from the code nearest the target, when it takes other than four decisions, or when the code or done moves before the next start, also while start stays high. It also fails when a decision was sampled less than five time constants after the code moved, or with vbg more than 0.1 of the smallest step (4.4 mV) from its final value. Some searches hold start high throughout and some see a second start pulse mid-search. The reset test (logic/trim_search_reset_tb.sv) asserts reset with no clock, clocks it in reset, idles with the comparator unknown, runs a search, and resets inside a second search off the clock edge. It counts every output bit that is x or z at 1110 checks.
 
 The logic bench runs both in Icarus (`make logic`, or bench logic in sign-off). The planted fault short_trial_wait sizes the wait from the 11 us first estimated, 56 cycles, and gives 362 failures, because its decisions are sampled 54 us after each code change.
 

@@ -355,3 +355,6 @@ A held start read as a second search
    The testbench dropped a held start to pulse it again during a search, then raised it after done to check that a held start gives one search. The design rightly took that rising edge as a new start, and the bench counted the moved code as 50 failures. A held start is no longer pulsed mid-search.
 
 The figures are from the logic bench and from scripts/trim_table.py at commit bc265f4.
+
+Trim reach short of the spread
+   With segments of one core unit the code reached 26.1 mV above mid code, and vbg's mismatch spread is about 10 mV sigma at ss_cold, so about 0.5% of dice at ss_cold could not be trimmed up to 0.9 V. The trim segments are now 5/4 of a core unit (l = 57 um) and the fill piece of R2 gave up the same length, so R2 at mid code and the TC are unchanged. The code now reaches 32.8 mV above mid code, and 100 mismatch samples of bandgap_spread at ss_cold left the nearer end at least 3.3 mV beyond 0.9 V (`signoff sim` at commit b26872f).

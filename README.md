@@ -74,7 +74,7 @@ Not built yet, and listed in signoff/pending: the Verilog-A model and its agreem
 | trim3 to trim0 | input | CMOS, static | bandgap trim code, mid code 1000 gives 0.9 V |
 | vref | output | 0.9 V | buffered reference pin |
 
-A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a higher output, about 3.5 mV a step. The datasheet (doc/datasheet.rst) has the table of all 16 codes.
+A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a higher output, 4.4 to 5.7 mV a step. The datasheet (doc/datasheet.rst) has the table of all 16 codes.
 
 ## Trim search
 
