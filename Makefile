@@ -2,15 +2,30 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+MODEL_CORNERS ?= tt ss_cold ss_hot ff_hot
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-plot test pytest signoff lock kick-plot crossings clean
+.PHONY: all layout model model-kicks layout-plot test pytest signoff lock kick-plot crossings clean
 
-all: layout
+all: layout model
 
 layout:
 	$(LAYOUT_PYTHON) layout/qfg_buffer.py
+
+model: build/model/qfg_buffer.osdi
+
+build/model/qfg_buffer.osdi: model/qfg_buffer.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model-kicks: layout model
+	@for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/klorefbuffer.toml model --corner $$corner || exit 1; \
+		$(PYTHON) scripts/model_kicks.py build/signoff/klorefbuffer.sim.model/spec/model/$$corner \
+			> build/model/kicks_$$corner.txt || exit 1; \
+		echo "make: kick train at $$corner"; cat build/model/kicks_$$corner.txt; \
+	done
 
 layout-plot: layout
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/gds/qfg_buffer.gds -rd png=doc/img/qfg_buffer_layout.png
