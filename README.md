@@ -63,7 +63,9 @@ The project adds rows of its own for cases found when the plan and the built cir
 
 The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output moves by up to 2 mV because the bias generator's currents follow the supply. Both are listed in signoff/pending with the attempts made on them, which the design failures record under Bandgap.
 
-Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the trim-search logic with its bench, reset test and OpenROAD flow, the planted circuit fault that moves a figure of the model, and the planted logic fault. The noise stretch row is missed, as the table shows.
+Not built yet, and listed in signoff/pending: the trim-search logic with its bench, reset test and OpenROAD flow, and the planted logic fault. The noise stretch row is missed, as the table shows.
+
+The Verilog-A model of the buffer and its model_settling row came after that CI run. In `signoff sim` runs of commit f13b668 the fitted model settles from the kick within 3.7 to 8.7% of the extracted buffer over the four corners, against a limit of 15%. Its structure, fit and figures are in the Buffer model document.
 
 ## Ports
 
@@ -140,9 +142,10 @@ You need these on the machine:
 |---|---|
 | signoff | the project's tested sign-off command; `signoff help` describes it |
 | ngspice 45 | every bench |
-| Python 3 with numpy, pytest and matplotlib | measurement scripts, tests and plots (requirements.txt) |
+| Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts, the model's fit, tests and plots (requirements.txt) |
 | SKY130 PDK under $PDK_ROOT | device models, Magic's device generators and rule decks |
 | Magic, netgen and KLayout with its Python module ($PYTHON_EXE) | the buffer's layout, its DRC, LVS and extraction |
+| OpenVAF | compiles the buffer's Verilog-A model for ngspice |
 
 signoff runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -156,7 +159,7 @@ This runs the tests, which are pytest on the measurement scripts and then `signo
 
     python3 -m pip install -r requirements.txt && make test
 
-`bash .ci/run` does the same from nothing, installing its own packages first. To run one bench at one corner while you work, use `signoff sim signoff/klorefbuffer.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossing corners that the sign-off corners leave out (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, tt with low and with high passives, ss with low passives).
+`bash .ci/run` does the same from nothing, installing its own packages first. To run one bench at one corner while you work, use `signoff sim signoff/klorefbuffer.toml BENCH --corner tt`. `make model-kicks` fits the buffer's model at each corner and runs it through 1000 kicks, a record far too long for the transistors in CI. `make crossings` runs the shortest bench of each block at the crossing corners that the sign-off corners leave out (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, tt with low and with high passives, ss with low passives).
 
 ## Benches
 
@@ -182,6 +185,7 @@ Every bench is a plain ngspice deck in benches/. Loads are MIM capacitors sized 
 | supply_two_edge | buffer and bias generator, two opposite 1 us moves 2 us apart | hold_error_mv, det_second_us |
 | detector_rest | buffer at 1.98 V over mismatch, operating points only | det_rest_mv, rest_margin_na (current out of the detector's comparator node that lifts det to half the supply) |
 | psrr, noise | whole circuit, .ac and .noise | psrr_10k_db, noise_uvrms |
+| model | command: buffer_slew, buffer_loop and buffer_offset on the buffer, fit of the Verilog-A model, buffer_kick on the model and on the buffer | settle_error_pct, the fitted parameters (model_gm_us, model_rise_ua, model_fall_ua and others) |
 
 Every hold_error_mv is the worst pin error 600 ns after a kick. The buffer's fast supply benches take it from the pin's quiet value before the supply moves, supply_fall from the pin's settled value after the last kick, and the others from the quiet value before the first kick.
 
@@ -190,4 +194,5 @@ Every hold_error_mv is the worst pin error 600 ns after a kick. The buffer's fas
 - doc/datasheet.rst: characteristics over the corners, behaviour through supply moves, the falling slew against the quiescent sink limit, the coupling onto Y, the design notes and the trim table.
 - doc/crossings.rst: the crossing corners and their figures.
 - doc/design_review.rst: the faults found in the plan and in the built circuit, their fixes and what covers them.
+- doc/model.rst: the buffer's Verilog-A model, its fit, its agreement with the transistors and its long kick train.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
