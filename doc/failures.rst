@@ -354,7 +354,7 @@ Loop gain alone left the output impedance free
    The first model had a linear output stage with an output resistance, and its small-signal parameters were fitted to the loop gain alone. The fit matched the unity-gain frequency and phase margin at 32 pF within 13%, but put the output gm at 5.2 mS, so the model settled from the kick in 62 ns (48% error). The fit now takes the closed-loop output impedance from buffer_loop's current injection as well, which the kick drives directly.
 
 Linear output stage too fast on a kick
-   With both curves fitted, the linear model settled in 95.8 ns (19% error), and its current limits made no difference. A kick of 0.2 pF on the transistors, a tenth of the real one, followed the linear model closely, so the gap was large-signal. On the 50 mV kick Y falls by about 69 mV and the sink's current falls to about a fifth. The sink can give up no more than its quiescent current, so the pin recovers more slowly than the small-signal gm predicts.
+   With both curves fitted, the linear model settled in 95.8 ns (19% error), and its current limits made no difference. A kick of 0.2 pF on the transistors, a tenth of the real one, overshot at the same time (40 ns) and to the same height as a tenth of the linear model's response, so the gap was large-signal. On the 50 mV kick Y falls by about 69 mV and the sink's current falls to about a fifth. The sink can give up no more than its quiescent current, so the pin recovers more slowly than the small-signal gm predicts.
 
 Class AB output stage
    The output stage is now a square-law source and an exponential sink that share the quiescent current measured by buffer_slew, with their split fitted to the step response. The model settles in 123.8 ns (4.7% error) at tt, and within 8.7% at every corner (Buffer model, Results).
