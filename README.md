@@ -63,7 +63,7 @@ The project adds rows of its own for cases found when the plan and the built cir
 
 The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output moves by up to 2 mV because the bias generator's currents follow the supply. Both are listed in signoff/pending with the attempts made on them, which the design failures record under Bandgap.
 
-Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, and the planted circuit fault that moves a figure of the model. The noise stretch row is missed, as the table shows.
+The noise stretch row is missed, as the table shows.
 
 ## Ports
 
@@ -152,11 +152,12 @@ You need these on the machine:
 |---|---|
 | signoff | the project's tested sign-off command; `signoff help` describes it |
 | ngspice 45 | every bench |
-| Python 3 with numpy, pytest and matplotlib | measurement scripts, tests and plots (requirements.txt) |
+| Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts, the model's fit, tests and plots (requirements.txt) |
 | SKY130 PDK under $PDK_ROOT | device models, Magic's device generators and rule decks |
 | Magic, netgen and KLayout with its Python module ($PYTHON_EXE) | the buffer's layout, its DRC, LVS and extraction |
 | Icarus Verilog (iverilog, vvp) | the trim search's testbench and reset test |
 | Yosys, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME | the trim search's synthesis, layout and timing |
+| OpenVAF | compiles the buffer's Verilog-A model for ngspice |
 
 signoff runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -170,7 +171,7 @@ This runs the tests, which are pytest on the measurement scripts and then `signo
 
     python3 -m pip install -r requirements.txt && make test
 
-`bash .ci/run` does the same from nothing, installing its own packages first. To run one bench at one corner while you work, use `signoff sim signoff/klorefbuffer.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossing corners that the sign-off corners leave out (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, tt with low and with high passives, ss with low passives).
+`bash .ci/run` does the same from nothing, installing its own packages first. To run one bench at one corner while you work, use `signoff sim signoff/klorefbuffer.toml BENCH --corner tt`. `make model-kicks` fits the buffer's model at each corner and runs it through 1000 kicks, a record far too long for the transistors in CI. `make crossings` runs the shortest bench of each block at the crossing corners that the sign-off corners leave out (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, tt with low and with high passives, ss with low passives).
 
 ## Benches
 
@@ -198,6 +199,7 @@ Every analog bench is a plain ngspice deck in benches/. Loads are MIM capacitors
 | psrr, noise | whole circuit, .ac and .noise | psrr_10k_db, noise_uvrms |
 | logic | trim search RTL in Icarus against a model of the bandgap and comparator (scripts/logic_bench.sh) | failures, unknown_outputs |
 | flow | trim search through the OpenROAD flow, then OpenSTA at each Liberty corner (scripts/flow.sh) | route_violations, setup_slack_ns, hold_slack_ns |
+| model | command: buffer_slew, buffer_loop and buffer_offset on the buffer, fit of the Verilog-A model, buffer_kick on the model and on the buffer | settle_error_pct, the fitted parameters (model_gm_us, model_rise_ua, model_fall_ua and others) |
 
 logic and flow are command benches that no analog corner bears on, and their rows are judged at tt alone. The bandgap model in logic reads tests/cases/trim_table.txt, which `make trim-table` remakes from the transistors and which is committed. `make logic` and `make flow` run the two benches outside sign-off. Every hold_error_mv is the worst pin error 600 ns after a kick. The buffer's fast supply benches take it from the pin's quiet value before the supply moves, supply_fall from the pin's settled value after the last kick, and the others from the quiet value before the first kick.
 
@@ -206,4 +208,5 @@ logic and flow are command benches that no analog corner bears on, and their row
 - doc/datasheet.rst: characteristics over the corners, behaviour through supply moves, the falling slew against the quiescent sink limit, the coupling onto Y, the design notes, the trim table and the trim search.
 - doc/crossings.rst: the crossing corners and their figures.
 - doc/design_review.rst: the faults found in the plan and in the built circuit, their fixes and what covers them.
+- doc/model.rst: the buffer's Verilog-A model, its fit, its agreement with the transistors and its long kick train.
 - doc/failures.rst: design failures met in simulation, with cause and fix.
