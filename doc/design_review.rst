@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - The direction of the trim code was undefined, and a search that assumes the opposite direction ends at the wrong extreme.
      - moderate
      - A trim pin at 1 adds its segment of R2, so a higher code gives a higher vbg. The 16-code table is in the README. The trim search keeps a bit when the comparator finds vbg below its target and clears it when vbg is above.
-     - logic, row logic_bench at tt. Its testbench runs 57 searches against the simulated table, with targets beyond both ends of the range, and fails any that ends more than one step from the nearest code.
+     - logic, row logic_bench at tt. Its testbench runs 68 searches against the simulated table, with targets beyond both ends of the range, and fails any that ends more than one step from the nearest code.
    * - S4
      - A trim search clocked at 1 MHz decides each bit long before the 10 us output filter has settled.
      - moderate
@@ -101,7 +101,7 @@ The circuits as built were reviewed again by reading, because the restoring pair
      - The bandgap rejected supply ripple poorly above about 100 Hz: 17.2 dB at 10 kHz at vbg at tt, against the 45 dB stretch row at the pin.
      - moderate
      - Mended with U4. The core mirror's gate line is now set by a diode from vdd, so it follows the supply. In `signoff sim` runs of psrr on commit 52ca9dc the rejection at 10 kHz was 46.5 to 53.1 dB over the corners.
-     - psrr, which prints the rejection at the pin and at vbg. Stretch row psrr.
+     - psrr, which prints the rejection at the pin and at vbg at 1 Hz, 1 kHz and 10 kHz. In the CI run of commit b7f35e5 the pin's rejection was 45.1 to 61.7 dB at 1 Hz and 46.5 to 53.2 dB at 10 kHz, and vbg's 46.1 to 73.7 dB at 1 Hz and 47.1 to 69.7 dB at 10 kHz, lowest at ss_hot at low frequency. Stretch row psrr, met at every corner.
    * - T3
      - The core and the pin overshot on every start, by 126 to 170 mV, and decayed with a time constant near 4 us. After a dip of vdd to 1.1 V for 5 us the pin peaked 229 to 733 mV above its final value. While the core is off the OTA drives the mirror gate line to ground, its 2 uA pull-up rises barely faster than the ramp, and its second stage carried 5.4 pF of gate on the first stage's output, so it took about 1 us to turn round.
      - serious

@@ -122,6 +122,27 @@ def plot_rejection(run, folder):
     save(figure, os.path.join(folder, "supply_rejection.png"))
 
 
+def plot_model(run, folder):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.5), dpi=100, sharey=True)
+    for axis, corner in zip(axes, ("tt", "ss_hot")):
+        for name, label, style in (("buffer_kick", "transistors, extracted", "-"), ("model_kick", "model", "--")):
+            plot = rawfile.read(os.path.join(run, "spec", "model", corner, f"{name}.raw"))
+            time = rawfile.vector(plot, "time")
+            out = rawfile.vector(plot, "out")
+            start = kicks.dump_windows(time, rawfile.vector(plot, "phase"))[0][0]
+            quiet = kicks.quiet_value(time, out, start)
+            shown = (time >= start - 50e-9) & (time <= start + 400e-9)
+            axis.plot((time[shown] - start) * 1e9, (out[shown] - quiet) * 1e3, style, label=label)
+        axis.axhspan(-1, 1, color="tab:green", alpha=0.2)
+        axis.set_ylim(-5, 5)
+        axis.set_title(corner)
+        axis.set_xlabel("time after the dump starts (ns)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("pin error (mV)")
+    axes[0].legend(fontsize=8)
+    save(figure, os.path.join(folder, "model_kick.png"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the datasheet's curves from a signoff run folder")
     parser.add_argument("run", help="for example build/signoff/klorefbuffer")
@@ -133,6 +154,7 @@ def main(argv=None):
     plot_slew(args.run, args.folder)
     plot_kick(args.run, args.folder)
     plot_rejection(args.run, args.folder)
+    plot_model(args.run, args.folder)
     return 0
 
 

@@ -17,7 +17,7 @@ The buffer's output stage is what sets the design apart. A class A Miller buffer
 
 ## Results
 
-The figures come from one CI run (`bash .ci/run` on a fresh clone, 2026-12-25, commit d7d7a4b), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. Every bench that holds the buffer simulates its extraction from the drawn layout (Source "extracted buffer"), and the bias generator, bandgap and timer are always schematics. signoff's own table calls such a run "met on the schematic", because not every block is drawn.
+The figures come from one CI run (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit b7f35e5), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN, with only the two whole-circuit supply move rows of signoff/pending failing, and whose `signoff run signoff/qfg_buffer.toml` ended in SIGNOFF PASS. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. Every bench that holds the buffer simulates its extraction from the drawn layout (Source "extracted buffer"), and the bias generator, bandgap and timer are always schematics. signoff's own table calls such a run "met on the schematic", because not every block is drawn.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -35,6 +35,12 @@ The figures come from one CI run (`bash .ci/run` on a fresh clone, 2026-12-25, c
 | Bandgap OTA loop phase margin | at least 55 deg | 58.8 deg | ff_hot | schematic |
 | Bias generator start-up, within 1% | at most 40 us | 10.0 us | ff_hot | schematic |
 | Bandgap start-up, within 0.5% | at most 40 us | 30.8 us | ss_cold | schematic |
+| Model against the extracted buffer, kick settling error | at most 15% | 8.7% | ff_hot | model |
+| Trim-search testbench failures, 68 searches | at most 0 | 0 | tt | logic |
+| Trim search, unknown output bits after reset | at most 0 | 0 | tt | logic |
+| Trim search, routing and antenna violations | at most 0 | 0 | tt | routed sky130hd |
+| Trim search, setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 796.1 ns | ss_100C_1v60 | routed sky130hd |
+| Trim search, hold slack, same corners | at least 0 ns | 0.196 ns | ff_n40C_1v95 | routed sky130hd |
 | Supply rejection at 10 kHz (stretch) | at least 45 dB | 46.5 dB | ff_hot | extracted buffer |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 228 uVrms, missed | ff_hot | extracted buffer |
 
@@ -60,10 +66,17 @@ The project adds rows of its own for cases found when the plan and the built cir
 | Pin error after a 1 us rise, whole circuit | at most 1 mV | 1.04 mV, missed | ss_cold | extracted buffer |
 | Detector's rest margin, spread over mean, 100 samples at 1.98 V | at most 0.25 | 0.19 | ss_cold | extracted buffer |
 | Detector's output at rest, every one of 100 samples at 1.98 V | at most 100 mV | 0.15 mV | tt | extracted buffer |
+| Nearer end of the trim code beyond 0.9 V, every one of 100 samples | at least 0 mV | 3.35 mV | ss_cold | schematic |
 
 The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output moves by up to 2 mV because the bias generator's currents follow the supply. Both are listed in signoff/pending with the attempts made on them, which the design failures record under Bandgap.
 
-The noise stretch row is missed, as the table shows.
+The noise stretch row is missed, as the table shows. The rest is mostly 1/f noise of the bandgap's pnp and of its OTA's nfet mirror load, which the output filter near 14 kHz does not reach.
+
+Five faults are planted as patches that signoff applies to a copy (two in circuits, one in the logic and two in the layout), and the CI run caught each: circuit_model (the bias generator's ib_amp mirror with four units instead of six, caught by the rising slew and moving the model's fitted current limit), replica_four_units (caught by the start-up overshoot), short_trial_wait (the trim search waiting 56 cycles a trial, caught by its testbench), and in the buffer's own sign-off cbat_on_vb (caught by LVS) and cbat_plate_on_mirror (caught by the falling slew).
+
+## Buffer model
+
+model/qfg_buffer.va is a Verilog-A model of the buffer (offset, first-stage current limits for each slew direction, Miller pole with its zero, class AB output stage), compiled by OpenVAF (`make model`). The model bench fits it at each corner with scipy.optimize from buffer_slew, buffer_loop and buffer_offset on the extracted buffer, and compares its kick settling with the transistors'. `make model-kicks` runs a train of 1,000 kicks on the fitted model at each corner, a record too long for CI. The datasheet and the Buffer model document give its figures.
 
 ## Ports
 
@@ -78,15 +91,7 @@ A trim pin at logic 1 (vdd) adds its segment of R2, so a higher code gives a hig
 
 ## Trim search
 
-logic/trim_search.sv is a successive-approximation state machine that sets trim3 to trim0 from a comparator's decision on the chip's 1 MHz clock. Each of its four trials waits 128 us, over seven time constants of vbg behind the output filter at the slowest corner, so done rises 512 us after start. It is not part of the analog netlist. The datasheet describes its ports and timing, its Icarus testbench and reset test, and its routed sky130hd layout from the stock OpenROAD flow, with these figures from `signoff sim` runs at commit bc265f4.
-
-| Row | Limit | Figure |
-|---|---|---|
-| Testbench failures over 57 searches | at most 0 | 0 |
-| Unknown output bits after reset | at most 0 | 0 |
-| Routing and antenna violations | at most 0 | 0 |
-| Worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 796.14 ns |
-| Worst hold slack, same corners | at least 0 ns | 0.196 ns |
+logic/trim_search.sv is a successive-approximation state machine that sets trim3 to trim0 from a comparator's decision on the chip's 1 MHz clock. Each of its four trials waits 128 us, over seven time constants of vbg behind the output filter at the slowest corner, so done rises 512 us after start. It is not part of the analog netlist. The datasheet describes its ports and timing, its Icarus testbench and reset test, and its routed sky130hd layout from the stock OpenROAD flow, whose figures are in the results table above.
 
 ## Blocks
 
