@@ -632,7 +632,7 @@ The logic bench runs both in Icarus (`make logic`, or bench logic in sign-off). 
    * - Shortest wait before a decision
      - 126.0 us, 7.26 time constants
 
-These are from the logic bench of the CI run. The fault's figure is from the same bench script on a patched copy of the files of commit bc265f4, with the table of one-unit segments, and the CI run's faults check found the fault caught.
+These are from the logic bench of the CI run, and are model figures, because the RTL runs against a model of the bandgap. The fault's figure is from the same bench script on a patched copy of the files of commit bc265f4, with the table of one-unit segments, and the CI run's faults check found the fault caught.
 
 Trim search layout
 ~~~~~~~~~~~~~~~~~~
@@ -652,4 +652,4 @@ scripts/flow.sh (`make flow`, or bench flow in sign-off) takes logic/trim_search
      - 1.134 ns
      - 0.196 ns
 
-The routed design has 19 flip-flops, 52 gates and 37 buffers added by timing repair, beside 30 tap cells and a clock tree of 4 buffers, on a 3044 um2 die. The detailed router and the antenna checker find no violation. The slacks are those of the CI run's flow bench. The cell counts are from `signoff sim signoff/klorefbuffer.toml flow --corner tt` at commit bc265f4 in a fresh clone with HOME empty, which took 84 s and gave the same slacks. The flow's own LVS step is not run, and the GDS is not checked beyond the router's own rules.
+The routed design has 19 flip-flops, 52 gates and 37 buffers added by timing repair, beside 30 tap cells and a clock tree of 4 buffers, on a 3044 um2 die. The detailed router and the antenna checker find no violation. The slacks are those of the CI run's flow bench, extracted figures of the routed layout. The cell counts are from `signoff sim signoff/klorefbuffer.toml flow --corner tt` at commit bc265f4 in a fresh clone with HOME empty, which took 84 s and gave the same slacks. The flow's own LVS step is not run, and the GDS is not checked beyond the router's own rules.

@@ -36,11 +36,11 @@ The figures come from one CI run (`bash .ci/run` on a fresh clone with an empty 
 | Bias generator start-up, within 1% | at most 40 us | 10.0 us | ff_hot | schematic |
 | Bandgap start-up, within 0.5% | at most 40 us | 30.8 us | ss_cold | schematic |
 | Model against the extracted buffer, kick settling error | at most 15% | 8.7% | ff_hot | model |
-| Trim-search testbench failures, 68 searches | at most 0 | 0 | tt | logic |
-| Trim search, unknown output bits after reset | at most 0 | 0 | tt | logic |
-| Trim search, routing and antenna violations | at most 0 | 0 | tt | routed sky130hd |
-| Trim search, setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 796.1 ns | ss_100C_1v60 | routed sky130hd |
-| Trim search, hold slack, same corners | at least 0 ns | 0.196 ns | ff_n40C_1v95 | routed sky130hd |
+| Trim-search testbench failures, 68 searches | at most 0 | 0 | tt | model (RTL against a bandgap model) |
+| Trim search, unknown output bits after reset | at most 0 | 0 | tt | model (RTL) |
+| Trim search, routing and antenna violations | at most 0 | 0 | tt | extracted (routed sky130hd) |
+| Trim search, setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 796.1 ns | ss_100C_1v60 | extracted (routed sky130hd) |
+| Trim search, hold slack, same corners | at least 0 ns | 0.196 ns | ff_n40C_1v95 | extracted (routed sky130hd) |
 | Supply rejection at 10 kHz (stretch) | at least 45 dB | 46.5 dB | ff_hot | extracted buffer |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uVrms | 228 uVrms, missed | ff_hot | extracted buffer |
 
