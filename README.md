@@ -70,7 +70,7 @@ The project adds rows of its own for cases found when the plan and the built cir
 
 The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output moves by up to 2 mV because the bias generator's currents follow the supply. Both are listed in signoff/pending with the attempts made on them, which the design failures record under Bandgap.
 
-The noise stretch row is missed, as the table shows. The rest is mostly 1/f noise of the bandgap's pnp and of its OTA's nfet mirror load, which the output filter near 14 kHz does not reach.
+The noise stretch row is missed, as the table shows. Most of it is channel noise of the bandgap OTA's nfet mirror load, which the loop carries to vbg below the output filter's corner near 14 kHz, and signoff/pending gives the breakdown.
 
 Five faults are planted as patches that signoff applies to a copy (two in circuits, one in the logic and two in the layout), and the CI run caught each: circuit_model (the bias generator's ib_amp mirror with four units instead of six, caught by the rising slew and moving the model's fitted current limit), replica_four_units (caught by the start-up overshoot), short_trial_wait (the trim search waiting 56 cycles a trial, caught by its testbench), and in the buffer's own sign-off cbat_on_vb (caught by LVS) and cbat_plate_on_mirror (caught by the falling slew).
 
