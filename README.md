@@ -68,7 +68,7 @@ The project adds rows of its own for cases found when the plan and the built cir
 | Detector's output at rest, every one of 100 samples at 1.98 V | at most 100 mV | 0.15 mV | tt | extracted buffer |
 | Nearer end of the trim code beyond 0.9 V, every one of 100 samples | at least 0 mV | 3.35 mV | ss_cold | schematic |
 
-The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output moves by up to 2 mV because the bias generator's currents follow the supply. Both are listed in signoff/pending with the attempts made on them, which the design failures record under Bandgap.
+The two whole-circuit supply move rows miss at ss_cold only, where the bandgap's own output departs by up to 2 mV from its settled value after the move. Both are listed in signoff/pending with the four attempts made on them, which the design failures record under Bandgap.
 
 The noise stretch row is missed, as the table shows. Most of it is channel noise of the bandgap OTA's nfet mirror load, which the loop carries to vbg below the output filter's corner near 14 kHz, and signoff/pending gives the breakdown.
 
