@@ -86,15 +86,15 @@ Bandgap's share of the pin error after a fast supply move
    On the bandgap alone, vbg's error from its settled value 600 ns after each kick instant of the supply fall deck is at most 0.85 mV (tt), 1.68 mV (ss_cold), 0.77 mV (ss_hot) and 1.03 mV (ff_hot) over the fall and the rise. No change below brought the worst case under 1.29 mV. Without the feed-forward capacitor on x it was 1.81 mV, with 20 fF 1.37 mV, with 8/16 mirror units 1.81 mV and with 6.1 pF in place of 9.8 pF at x 1.82 mV. A pull-down on the line that balances the lift's standing current gave 2.02 mV, a lift at half its current 1.65 mV, and an RC filter of 1 MOhm and 5 pF on the OTA's bias input 1.36 mV, or 1.29 mV with 20 fF on x. With an ideal 5 uA in place of ib_ota, the worst case at ss_cold fell from 1.68 mV to 0.91 mV and the fall alone to 0.48 mV. The bias generator's output moves by about 9% between 1.62 and 1.98 V, and the OTA's tail and lift follow it, so most of what remains at ss_cold comes from outside the bandgap. A mirror cascoded from an ideal bias halved the DC shift but left 1.52 mV.
 
 A supply-flat bias generator left the pin error where it was
-   The bias generator's outputs rose by 5.2% (tt), 5.8% (ss_cold) and 4.3% (ff_hot) from 1.62 to 1.98 V, and most of it came from the eight-unit nfet, whose drain sat on vp and followed vdd. With that drain held on vn by an ideal source the rise fell to 0.9% at tt and ff_hot and 0.1% at ss_cold. The rest came from the diode leg's pfet units, which worked a fixed voltage below vdd while the other legs' units followed their cascodes on vn. Commit 62827c4 puts a cascode over the eight-unit nfet, biased by eight diode units stacked on the nfet diode, and moves the pfet cascode gates to a follower below vp, with a clamp that holds that line at vss while the start-up latch is armed. The outputs then move by 0.15% (tt), 0.21% (ss_cold), 0.15% (ss_hot) and 0.23% (ff_hot) over the range, and bias_startup settles in 6.4 to 7.9 us with under 1% overshoot.
+   The bias generator's outputs rose by 5.2% (tt), 5.8% (ss_cold) and 4.3% (ff_hot) from 1.62 to 1.98 V, and most of it came from the eight-unit nfet, whose drain sat on vp and followed vdd. With that drain held on vn by an ideal source the rise fell to 0.9% at tt and ff_hot and 0.1% at ss_cold. The rest came from the diode leg's pfet units, which worked a fixed voltage below vdd while the other legs' units followed their cascodes on vn. A redesigned generator, on a branch that was not kept, put a cascode over the eight-unit nfet, biased by eight diode units stacked on the nfet diode, and moved the pfet cascode gates to a follower below vp, with a clamp that held that line at vss while the start-up latch is armed. Its outputs moved by 0.15% (tt), 0.21% (ss_cold), 0.15% (ss_hot) and 0.23% (ff_hot) over the range, and bias_startup settled in 6.4 to 7.9 us with under 1% overshoot.
 
    The pin error did not follow. After the fall and the rise, supply_fall gives 1.53 and 1.17 mV at ss_cold, 1.04 and 0.62 mV at tt, 0.33 and 0.28 mV at ss_hot, and 0.90 and 0.53 mV at ff_hot. The old generator gave 1.51 and 1.04 mV at ss_cold and 0.94 and 0.38 mV at tt in runs of the same bench, so the change is worse at both corners and the fall at tt now misses too. vbg's departure after the fall at ss_cold moved only from 2.03 to 1.95 mV.
 
    The level of ib_ota at ss_cold, not its supply dependence, sets the bandgap's share. At ss_cold ib_ota is about 3.8 uA, against 5 uA at tt. An ideal ib_ota in the whole circuit at ss_cold gave 1.44 and 1.19 mV at 3.82 uA, 0.92 and 0.64 mV at 4.4 uA, and 0.45 and 0.64 mV at 5 uA, so the ideal 5 uA of the previous entry most likely helped because it was larger. With seven ib_ota units on the old generator, which follow the supply, the fall at ss_cold gave 0.64 mV but the rise 1.05 mV. With six units on the supply-flat generator (6 uA at tt), the fall and the rise gave 0.58 and 0.93 mV at tt, 0.85 and 0.44 mV at ss_cold, 0.75 and 0.74 mV at ss_hot, and 0.74 and 0.64 mV at ff_hot. That variant has been run on supply_fall alone, and no other bench has been run on it.
 
-   The supply_fall figures are from ``signoff sim signoff/klorefbuffer.toml supply_fall --corner C`` runs on commit 62827c4 and on commit 1b380df. The sweeps (a 10 mV/us fall from 1.98 V after the 10 us ramp, into the nfet diodes of the bias_startup deck), the held drain, the ideal sources and the changed unit counts are scratch copies, which are not kept.
+   The supply_fall figures are from ``signoff sim signoff/klorefbuffer.toml supply_fall --corner C`` runs on that branch and on commit 1b380df. The sweeps (a 10 mV/us fall from 1.98 V after the 10 us ramp, into the nfet diodes of the bias_startup deck), the held drain, the ideal sources and the changed unit counts are scratch copies, which are not kept.
 
-   The six-unit variant was then committed on a branch (commit 998e648) and taken through a whole ``signoff run signoff/klorefbuffer.toml``, which failed 11 of 42 rows. At ss_cold the buffer's supply-move detector rested with det at 1.62 V, so the buffer stayed class A and its slews fell to 2.40 and 2.18 V/us, and the TC at ss_cold read 779.6 ppm/C. trim_reach found 14 of 200 mismatch samples with the core far from 0.9 V, and the start-up overshoot (35.3 mV at ff_hot), the dip overshoot (167.3 mV at ss_cold) and the two-edge supply move (360.6 mV at ss_hot) missed too. The supply-flat generator was not adopted. Seven ib_ota units on that generator gave 1.16 mV after the fall at ss_hot and 1.50 mV after the rise at tt, and six units on the old generator gave 0.91 mV after the fall at ss_hot and 1.12 mV after the rise at tt (``signoff sim ... supply_fall`` at every corner, scratch copies). The pin error does not fall steadily with the OTA's bias, so a bias level alone is no fix, and the two rows stay listed.
+   The six-unit variant was then taken through a whole ``signoff run signoff/klorefbuffer.toml``, which failed 11 of 42 rows. At ss_cold the buffer's supply-move detector rested with det at 1.62 V, so the buffer stayed class A and its slews fell to 2.40 and 2.18 V/us, and the TC at ss_cold read 779.6 ppm/C. trim_reach found 14 of 200 mismatch samples with the core far from 0.9 V, and the start-up overshoot (35.3 mV at ff_hot), the dip overshoot (167.3 mV at ss_cold) and the two-edge supply move (360.6 mV at ss_hot) missed too. The supply-flat generator was not adopted. Seven ib_ota units on that generator gave 1.16 mV after the fall at ss_hot and 1.50 mV after the rise at tt, and six units on the old generator gave 0.91 mV after the fall at ss_hot and 1.12 mV after the rise at tt (``signoff sim ... supply_fall`` at every corner, scratch copies). The pin error does not fall steadily with the OTA's bias, so a bias level alone is no fix, and the two rows stay listed.
 
 vbg's mismatch spread was blamed on the new OTA
    Over 30 mismatch samples of bandgap_startup at ss_cold, vbg's standard deviation read 6.9 mV before the OTA change and 9.8 mV after it, and the change was first taken as the cause. A linear estimate of vbg's sensitivity to every gate's threshold, weighted by the kit's mismatch coefficients, gives 10.25 mV at ss_cold for both OTAs, mostly from the core mirror (6.45 mV from the R0 branch's units alone), and 40 operating-point samples gave 9.63 mV (old) and 9.83 mV (new), in scratch runs of the second review of the built circuit on commit 0cc0761. The 6.9 mV was a low draw. Three times the spread is about the 28 mV half-span of the trim code, so about 0.5% of dice at ss_cold sit beyond the top code's reach. Larger core mirror units would narrow it at the cost of the gate line's capacitance. Nothing has been changed for it yet.
