@@ -218,7 +218,7 @@ psrr drives vdd with a small signal and reads the pin and the bandgap's output v
 
 .. image:: img/supply_rejection.png
 
-Up to 10 kHz the bandgap sets the rejection, except at ff_hot, where the buffer's loop gain has fallen enough by 10 kHz to set it. The core mirror's gate line is set by a diode from vdd, so it follows the supply above the OTA loop's crossover (design review, case T2). At low frequency the rejection is set by the output conductance of the core branch that feeds R2, which is lowest at ss_hot. In .ac runs of the bandgap alone on its schematic (bias generator and bandgap, hold low, commit b1ea1b9, scratch decks not kept), the diode-side node that the OTA regulates rejected the supply by 82 dB at tt and 84 dB at ss_hot at 1 Hz, while the core node that feeds R2 rejected it by 55 dB and 46 dB. Feeding the bias generator from a quiet supply raised the rejection at vbg by only 1 to 3 dB at tt and the slow corners, so the bias generator's share is small. A cascode on the core branch would raise the low-frequency figure, but it was not tried, because the core branch has under 0.75 V of headroom at 1.62 V. The stretch row of 45 dB at 10 kHz at the pin is met at every corner.
+Up to 10 kHz the bandgap sets the rejection, except at ff_hot, where the buffer's loop gain has fallen enough by 10 kHz to set it. The core mirror's gate line is set by a diode from vdd, so it follows the supply above the OTA loop's crossover (design review, case T2). At low frequency the rejection is set by the output conductance of the core branch that feeds R2, which is lowest at ss_hot. In .ac runs of the bandgap alone on its schematic (bias generator and bandgap, hold low, on the netlists of commit b7f35e5 at tt and b1ea1b9 at the other corners, which share R2 at mid code, scratch decks not kept), the diode-side node that the OTA regulates rejected the supply by 82 dB at tt and 84 dB at ss_hot at 1 Hz, while the core node that feeds R2 rejected it by 55 dB and 46 dB. Feeding the bias generator from a quiet supply raised the rejection at vbg by only 1 to 3 dB at tt and the slow corners, so the bias generator's share is small. A cascode on the core branch would raise the low-frequency figure, but it was not tried, because the core branch has under 0.75 V of headroom at 1.62 V. The stretch row of 45 dB at 10 kHz at the pin is met at every corner.
 
 Supply moves
 ------------
