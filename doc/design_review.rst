@@ -196,3 +196,30 @@ The redesigned detector and OTA changed the architecture again, and a second rev
      - minor
      - Both were brought up to date.
      - none
+
+A redesigned bias generator, whose outputs hold within 0.25% over the supply range, was tried for the supply move rows and was not adopted (design failures, Bandgap). Because it changed a self-biased block's start-up, a reviewer who had no part in it read the specification, the plan and every netlist, worked cases by hand and ran them on scratch copies of the schematics. The cases are W1 to W3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - On a slow supply ramp the redesigned generator never started at ss and 125 C. The start-up latch is armed by the supply's slew through a 100 fF capacitor, which a slow ramp does not give, and with no core current the new cascode line sat about 0.2 V below vp and held every pfet cascode off. Ramps of 85 us to 1 ms at 1.62 V left ib_ota at 2 to 5 nA, and the whole circuit after a 300 us ramp had vbg at 0.4 mV. The generator in the design, whose cascode gates sit on vn, started from leakage in the same cases.
+     - serious
+     - The redesign was dropped for its other faults. For the generator in the design, runs of a 1 ms and a 10 ms ramp on the bias generator alone (scratch copies, netlists of commit b7f35e5) settled ib_ota at its final value at every corner, and a slow ramp on the whole circuit is now a row.
+     - slow_ramp, row slow_ramp of the project's own at every corner: the pin within 0.5% of final at most 40 us after a 1 ms ramp ends.
+   * - W2
+     - Six ib_ota units were carried into no document and checked on supply_fall alone. vbg at mid code moved by 0.8 to 1.9 mV against the old generator.
+     - minor
+     - The redesign was not adopted, so the documents stand.
+     - none
+   * - W3
+     - The redesign's comment said every mirror unit works at one source-drain voltage, but at ff, 1.62 V and 125 C the diode leg's cascode is in triode.
+     - minor
+     - The redesign was not adopted.
+     - none

@@ -96,6 +96,8 @@ A supply-flat bias generator left the pin error where it was
 
    The six-unit variant was then taken through a whole ``signoff run signoff/klorefbuffer.toml``, which failed 11 of 42 rows. At ss_cold the buffer's supply-move detector rested with det at 1.62 V, so the buffer stayed class A and its slews fell to 2.40 and 2.18 V/us, and the TC at ss_cold read 779.6 ppm/C. trim_reach found 14 of 200 mismatch samples with the core far from 0.9 V, and the start-up overshoot (35.3 mV at ff_hot), the dip overshoot (167.3 mV at ss_cold) and the two-edge supply move (360.6 mV at ss_hot) missed too. The supply-flat generator was not adopted. Seven ib_ota units on that generator gave 1.16 mV after the fall at ss_hot and 1.50 mV after the rise at tt, and six units on the old generator gave 0.91 mV after the fall at ss_hot and 1.12 mV after the rise at tt (``signoff sim ... supply_fall`` at every corner, scratch copies). The pin error does not fall steadily with the OTA's bias, so a bias level alone is no fix, and the two rows stay listed.
 
+   A reading review of the redesign then found that it never started on slow supply ramps at ss and 125 C (design review, case W1). The generator in the design starts on them, and the slow_ramp row now holds the whole circuit to a 1 ms ramp at every corner.
+
 vbg's mismatch spread was blamed on the new OTA
    Over 30 mismatch samples of bandgap_startup at ss_cold, vbg's standard deviation read 6.9 mV before the OTA change and 9.8 mV after it, and the change was first taken as the cause. A linear estimate of vbg's sensitivity to every gate's threshold, weighted by the kit's mismatch coefficients, gives 10.25 mV at ss_cold for both OTAs, mostly from the core mirror (6.45 mV from the R0 branch's units alone), and 40 operating-point samples gave 9.63 mV (old) and 9.83 mV (new), in scratch runs of the second review of the built circuit on commit 0cc0761. The 6.9 mV was a low draw. Three times the spread is about the 28 mV half-span of the trim code, so about 0.5% of dice at ss_cold sit beyond the top code's reach. Larger core mirror units would narrow it at the cost of the gate line's capacitance. Nothing has been changed for it yet.
 
