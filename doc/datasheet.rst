@@ -3,7 +3,7 @@ klorefbuffer datasheet
 
 klorefbuffer is a 0.9 V buffered reference for SKY130 on 1.8 V devices. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C, drives 30 pF plus a 2 pF charge-sharing load on its pin, and draws 234 uW at the typical corner.
 
-Every figure here is tagged with its source. An *extracted buffer* figure comes from a bench that simulates the buffer's extraction from its drawn layout, with the bias generator, bandgap and timer as schematics. A *schematic* figure comes from a bench of the undrawn blocks alone. A *model* figure comes from the buffer's Verilog-A model, fitted at the same corner. Unless a row says otherwise, the figures come from one CI run (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit b7f35e5), whose `signoff run signoff/klorefbuffer.toml` took every bench at the four sign-off corners and ended SIGNOFF OPEN, with only the two supply move rows of signoff/pending failing, and whose `signoff run signoff/qfg_buffer.toml` ended SIGNOFF PASS. The curves were drawn from that run's raw files by scripts/plot_datasheet.py.
+Every figure here is tagged with its source. An *extracted buffer* figure comes from a bench that simulates the buffer's extraction from its drawn layout, with the bias generator, bandgap and timer as schematics. A *schematic* figure comes from a bench of the undrawn blocks alone. A *model* figure comes from the buffer's Verilog-A model, fitted at the same corner. Unless a row says otherwise, the figures come from one CI run (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit b72f670), whose `signoff run signoff/klorefbuffer.toml` took every bench at the four sign-off corners and ended SIGNOFF OPEN, with only the two supply move rows of signoff/pending failing, and whose `signoff run signoff/qfg_buffer.toml` ended SIGNOFF PASS. The curves were drawn from that run's raw files by scripts/plot_datasheet.py.
 
 Corners
 -------
@@ -296,6 +296,13 @@ The buffer rows run on the buffer and the bias generator with hold released, and
      - 35.7 us
      - ss_cold, 1.1 V
      - 1.1 us
+     - at most 40 us
+     - extracted buffer
+   * - Slow ramp
+     - 0 to the corner's supply in 1 ms, pin within 0.5%, from the ramp's end
+     - 0 us
+     - every corner
+     - 0 us
      - at most 40 us
      - extracted buffer
 

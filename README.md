@@ -17,7 +17,7 @@ The buffer's output stage is what sets the design apart. A class A Miller buffer
 
 ## Results
 
-The figures come from one CI run (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit b7f35e5), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN, with only the two whole-circuit supply move rows of signoff/pending failing, and whose `signoff run signoff/qfg_buffer.toml` ended in SIGNOFF PASS. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. Every bench that holds the buffer simulates its extraction from the drawn layout (Source "extracted buffer"), and the bias generator, bandgap and timer are always schematics. signoff's own table calls such a run "met on the schematic", because not every block is drawn.
+The figures come from one CI run (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit b72f670), whose `signoff run signoff/klorefbuffer.toml` ended in SIGNOFF OPEN, with only the two whole-circuit supply move rows of signoff/pending failing, and whose `signoff run signoff/qfg_buffer.toml` ended in SIGNOFF PASS. Each is the worst over the four corners (tt, ss_cold, ss_hot and ff_hot, listed in doc/datasheet.rst) unless the row names fewer. Every bench that holds the buffer simulates its extraction from the drawn layout (Source "extracted buffer"), and the bias generator, bandgap and timer are always schematics. signoff's own table calls such a run "met on the schematic", because not every block is drawn.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -50,6 +50,7 @@ The project adds rows of its own for cases found when the plan and the built cir
 |---|---|---|---|---|
 | Bandgap start-up over 10 mismatch samples | at most 40 us | 33.2 us | ss_cold | schematic |
 | Second power-up after 1 ms off | at most 40 us | 28.3 us | ss_cold | extracted buffer |
+| Pin within 0.5% after a 1 ms supply ramp ends | at most 40 us | 0 us, inside the band as the ramp ends | every corner | extracted buffer |
 | Pin overshoot after the 10 us power-up ramp | at most 18 mV | 0.15 mV | tt | extracted buffer |
 | Pin overshoot after a 5 us dip to 1.1 to 1.5 V | at most 18 mV | 15.7 mV | tt, 1.3 V | extracted buffer |
 | Recovery after that dip, pin within 0.5% | at most 40 us | 35.7 us | ss_cold, 1.1 V | extracted buffer |
@@ -194,6 +195,7 @@ Every analog bench is a plain ngspice deck in benches/. Loads are MIM capacitors
 | startup | whole circuit, 10 us ramp, 120 us | startup_us, overshoot_mv, power_uw |
 | top_kick | whole circuit, kicks from 60 us | hold_error_mv |
 | restart | whole circuit, second ramp after 1 ms off | startup_us |
+| slow_ramp | whole circuit, 1 ms supply ramp, counted from its end | startup_us, hold_end_v, ready_end_v |
 | dip | whole circuit, 5 us dip to dip_level with 1 us edges | overshoot_mv, startup_us from the supply's return, ready_held |
 | supply_step, supply_step_up | whole circuit, supply moved slowly across its range after start-up, then kicks | hold_error_mv, power_before_uw, power_after_uw |
 | supply_fall | whole circuit, 1 us fall from 1.98 to 1.62 V or rise back with hold released, then kicks | hold_error_mv, ready_held, vbg_above_mv, vbg_below_mv |
