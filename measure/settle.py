@@ -9,12 +9,18 @@ if __package__ in (None, ""):
 from measure import edges, kicks, rawfile, report
 
 
-def measure(time, out, phase, band=1e-3):
+def kick_settles(time, out, phase, band=1e-3):
+    """Dump windows, the quiet value before the first kick, and each kick's settling time in seconds."""
     windows = kicks.dump_windows(time, phase)
     quiet = kicks.quiet_value(time, out, windows[0][0])
 
     # settle each kick inside its own dump
     settles = [edges.last_exit(time, out, quiet, band, start, end) - start for start, end in windows]
+    return windows, quiet, settles
+
+
+def measure(time, out, phase, band=1e-3):
+    windows, quiet, settles = kick_settles(time, out, phase, band)
     peaks = []
     for start, end in windows:
         inside = (time >= start) & (time <= end)

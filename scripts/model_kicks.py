@@ -8,7 +8,7 @@ import numpy
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import edges, kicks, rawfile, report, spice  # noqa: E402
+from measure import edges, rawfile, report, settle, spice  # noqa: E402
 
 LIMIT_NS = 600.0
 LIMIT_MV = 1.0
@@ -16,10 +16,8 @@ LIMIT_MV = 1.0
 
 def measure(time, out, phase):
     """Settling and pin error of every kick, and the drift of the pin's value before each kick."""
-    windows = kicks.dump_windows(time, phase)
-    quiet = kicks.quiet_value(time, out, windows[0][0])
-    settles = numpy.array([edges.last_exit(time, out, quiet, LIMIT_MV * 1e-3, start, end) - start
-                           for start, end in windows]) * 1e9
+    windows, quiet, settles = settle.kick_settles(time, out, phase, LIMIT_MV * 1e-3)
+    settles = numpy.array(settles) * 1e9
     errors = numpy.array([abs(edges.value_at(time, out, start + LIMIT_NS * 1e-9) - quiet)
                           for start, _ in windows]) * 1e3
     before = numpy.array([edges.value_at(time, out, start - 10e-9) for start, _ in windows])
