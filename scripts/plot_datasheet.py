@@ -75,18 +75,22 @@ def plot_slew(run, folder):
     save(figure, os.path.join(folder, "buffer_slew.png"))
 
 
+def first_kick(plot, before, after):
+    """Time from the first dump in ns and the pin's error from its quiet value in mV, around that dump."""
+    time = rawfile.vector(plot, "time")
+    out = rawfile.vector(plot, "out")
+    start = kicks.dump_windows(time, rawfile.vector(plot, "phase"))[0][0]
+    quiet = kicks.quiet_value(time, out, start)
+    shown = (time >= start - before) & (time <= start + after)
+    return (time[shown] - start) * 1e9, (out[shown] - quiet) * 1e3
+
+
 def plot_kick(run, folder):
     figure, (whole, detail) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100, sharex=True)
     for corner in CORNERS:
-        plot = raw(run, "buffer_kick", corner)
-        time = rawfile.vector(plot, "time")
-        out = rawfile.vector(plot, "out")
-        start = kicks.dump_windows(time, rawfile.vector(plot, "phase"))[0][0]
-        quiet = kicks.quiet_value(time, out, start)
-        shown = (time >= start - 100e-9) & (time <= start + 900e-9)
-        error = (out[shown] - quiet) * 1e3
-        whole.plot((time[shown] - start) * 1e9, error, label=corner)
-        detail.plot((time[shown] - start) * 1e9, error, label=corner)
+        elapsed, error = first_kick(raw(run, "buffer_kick", corner), 100e-9, 900e-9)
+        whole.plot(elapsed, error, label=corner)
+        detail.plot(elapsed, error, label=corner)
 
     # show the whole excursion above and the 1 mV band below
     whole.set_ylabel("pin error (mV)")
@@ -127,12 +131,7 @@ def plot_model(run, folder):
     for axis, corner in zip(axes, ("tt", "ss_hot")):
         for name, label, style in (("buffer_kick", "transistors, extracted", "-"), ("model_kick", "model", "--")):
             plot = rawfile.read(os.path.join(run, "spec", "model", corner, f"{name}.raw"))
-            time = rawfile.vector(plot, "time")
-            out = rawfile.vector(plot, "out")
-            start = kicks.dump_windows(time, rawfile.vector(plot, "phase"))[0][0]
-            quiet = kicks.quiet_value(time, out, start)
-            shown = (time >= start - 50e-9) & (time <= start + 400e-9)
-            axis.plot((time[shown] - start) * 1e9, (out[shown] - quiet) * 1e3, style, label=label)
+            axis.plot(*first_kick(plot, 50e-9, 400e-9), style, label=label)
         axis.axhspan(-1, 1, color="tab:green", alpha=0.2)
         axis.set_ylim(-5, 5)
         axis.set_title(corner)
