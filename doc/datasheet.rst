@@ -308,7 +308,7 @@ The buffer rows run on the buffer and the bias generator with hold released, and
 
 The whole-circuit rows miss at ss_cold only. There the bandgap's own output departs by up to 2 mV from its settled value after the fall. The departure depends on the level of the OTA's bias, which is about 3.8 uA of ib_ota at ss_cold against 5 uA at tt, more than on the bias generator's supply dependence, and no change tried so far has brought both rows under 1 mV at every corner.
 
-A fast move closes the buffer's second switch from Y to VB for 18.5 to 32.2 us after a full-range move in 1 us (copies of the fast supply benches with an 80 us record, extracted buffer, commit 20b3a38). In that window the buffer is a class A follower. At ss_cold its slews fall to 2.29 V/us rising and 2.07 V/us falling, under the 2.5 V/us of the slew rows, with a move 6 to 9 us before the steps (design review, case V3, extracted buffer, commit 0cc0761). Kick settling is unchanged, so you can keep sampling through a supply move, but a large step on the pin within about 30 us of a fast supply move will slew more slowly.
+A fast move closes the buffer's second switch from Y to VB for 18.5 to 32.2 us after a full-range move in 1 us (copies of the fast supply benches with an 80 us record, extracted buffer, commit 20b3a38). In that window the buffer is a class A follower. A power-up ramp fires the detector too, so after start-up the buffer stays class A until the detector releases Y, and at the slow corners that is later than the start-up time. At ss_cold its slews fall to 2.29 V/us rising and 2.07 V/us falling, under the 2.5 V/us of the slew rows, with a move 6 to 9 us before the steps (design review, case V3, extracted buffer, commit 0cc0761). Kicks settle more slowly in that window, but the buffer's fast move rows above kick through it and hold, so you can keep sampling through a supply move. A large step on the pin within about 30 us of a fast supply move will slew more slowly.
 
 Falling slew against the quiescent sink
 ---------------------------------------

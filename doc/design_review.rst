@@ -184,7 +184,7 @@ The redesigned detector and OTA changed the architecture again, and a second rev
    * - V3
      - While the detector holds Y after a supply move, the buffer is class A and both slews fall under 2.5 V/us: 2.29 V/us rising and 2.07 V/us falling at ss_cold on the extracted buffer, with a move 6 to 9 us before the steps.
      - minor
-     - Stated in the datasheet, section Supply moves, as an operating mode of 18.5 to 32.2 us after a full-range move, with the detector resized for V1. Kick settling is not affected.
+     - Stated in the datasheet, section Supply moves, as an operating mode of 18.5 to 32.2 us after a full-range move, with the detector resized for V1. Kicks settle more slowly there, within the buffer's fast move rows.
      - A datasheet note. No row.
    * - V4
      - The design failures said that vbg's mismatch spread grew with the new OTA. A linear estimate gives 10.25 mV sigma at ss_cold for both OTAs, mostly from the core mirror, and 40 Monte Carlo samples gave 9.63 mV (old) and 9.83 mV (new). About 0.5% of dice at ss_cold would sit more than the code's 26 mV reach below 0.9 V.

@@ -110,7 +110,7 @@ The supply currents are averages from 100 to 120 us of a copy of the CI run's st
 
 At power-up the timer holds Y on VB and bypasses the bandgap's filter, so the buffer starts as a class A follower of the unfiltered output. The bandgap's ready output keeps the timer cleared until its core has passed 0.65 V, so that every power-up, including one after a short supply dip, gets its whole hold time. The timer then releases hold about 13 us later at tt. The OTA's gate line sits on a diode from vdd, so the core follows a supply move within a few millivolts and ready stays high through every dip down to 1.1 V.
 
-Once hold is released, Cbat holds the voltage between X and Y, so a supply move would take gate drive from both output devices. A pfet pair on a 0.1 uA tail compares Y with VB and drives Y back with a time constant near 10 us. Its current is too small to move Y noticeably during a slew or a kick, so the class AB boost is kept. A faster move is caught by the supply-move detector, which closes a second switch from Y to VB while vdd moves faster than about 0.005 to 0.008 V/us. It senses vdd alone, on a 2 pF node held from vdd by a pfet diode and from below by a common-gate pfet, and a comparator adds both sense currents against three rest currents, so kicks and slews never fire it. After a full-range move in 1 us it holds Y for 18.5 to 32.2 us (80 us copies of the two fast supply step benches, extracted buffer, commit 20b3a38). In that window the buffer is the class A follower it is at start-up, and its slews at ss_cold fall to 2.29 V/us rising and 2.07 V/us falling, under the 2.5 V/us of the slew rows, while its kick settling is unchanged (design review, case V3, extracted buffer, commit 0cc0761). Three pfet gates from vdd onto the tail's bias diode raise the tail by about 2.4 uA while the supply rises, which keeps the input error small while the first stage charges Cbat and CC on the supply's return from a dip.
+Once hold is released, Cbat holds the voltage between X and Y, so a supply move would take gate drive from both output devices. A pfet pair on a 0.1 uA tail compares Y with VB and drives Y back with a time constant near 10 us. Its current is too small to move Y noticeably during a slew or a kick, so the class AB boost is kept. A faster move is caught by the supply-move detector, which closes a second switch from Y to VB while vdd moves faster than about 0.005 to 0.008 V/us. It senses vdd alone, on a 2 pF node held from vdd by a pfet diode and from below by a common-gate pfet, and a comparator adds both sense currents against three rest currents, so kicks and slews never fire it. After a full-range move in 1 us it holds Y for 18.5 to 32.2 us (80 us copies of the two fast supply step benches, extracted buffer, commit 20b3a38). In that window the buffer is the class A follower it is at start-up, and its slews at ss_cold fall to 2.29 V/us rising and 2.07 V/us falling, under the 2.5 V/us of the slew rows, and its kicks settle more slowly (design review, case V3, extracted buffer, commit 0cc0761). Three pfet gates from vdd onto the tail's bias diode raise the tail by about 2.4 uA while the supply rises, which keeps the input error small while the first stage charges Cbat and CC on the supply's return from a dip.
 
 ## Layout
 
