@@ -32,10 +32,10 @@ layout-plot: layout
 
 test: pytest signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout model
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -44,14 +44,14 @@ signoff:
 lock:
 	signoff lock
 
-kick-plot:
+kick-plot: layout model
 	signoff sim signoff/klorefbuffer.toml top_kick --corner $(CORNER)
 	$(PYTHON) scripts/plot_kick.py build/signoff/klorefbuffer.sim.top_kick/spec/top_kick/$(CORNER)/top_kick.raw build/kick_$(CORNER).png
 
 clean:
 	rm -rf build
 
-crossings:
+crossings: layout model
 	@for bench in bias_startup bandgap_tc bandgap_startup buffer_kick; do \
 		$(PYTHON) scripts/crossings.py $$bench || exit 1; \
 	done
